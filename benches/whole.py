@@ -1,0 +1,124 @@
+"""whole: the whole circuit in normal mode at 5 MHz, with the test logic as kit-cell transistors.
+
+Rows: main_typ (tt), main_corners (every corner), power (tt). Prints track_err_lsb (the worst held
+level off the line through the held levels of codes 0 and 255, over full-scale, major-carry and
+1-LSB steps), power_uw (VDD, with IREF, which the platform draws from VDD), trim_code, v_iref,
+v_atest_trim8, and what design-review R3 asks for at full scale: v_iout_255 and msb_cas_vsd (an MSB
+unit's cascode Vsd) at the end of the first sample phase at code 255.
+
+The circuit: tdac_core (spice/tdac_core.sp) with tdac_ctrl, synthesised to sky130_fd_sc_hd by
+`make logic` (build/logic/tdac_ctrl.spice) and simulated as the kit cells' transistors. Every logic
+pin is driven through 1 kOhm with 0.5 ns edges; ATEST carries pad, cable and tester; VHOLD drives
+the comparator pair (benches/tdac_bench.py).
+The tester is replayed through the logic's own test mode, at the step where the counter holds 255:
+the eight counter flip-flops start at 255 (an initial condition on each slave latch, RST_N high),
+TEST_EN goes high, so D = 255 with PHI and MUXEN high, and after 2.5 us for the pad (12 pF behind
+~11 kOhm) to settle ATEST is read at 27 C, 1.80 V, trim 8. Counting up to 255 on TCLK in the
+transient was tried and took over 15 minutes (255 full array switchings; docs/failures.md); the
+counting itself is shown by benches/ctrl_smoke.sp. tools/trim.py picks the code; the run's corner
+and normal mode follow in the same session: a reset, then 20 updates, each code held and read
+95 ns into the next update's hold phase.
+"""
+import os
+import sys
+
+from tdac_bench import (COMPARATOR_AND_PAD, CORE, ROOT, T_SETTLE, TESTER_TEMP, TESTER_TRIM,
+                        TESTER_VDD, ATEST_OFFSET_V, Session, SpiceError, alter_pwl, corner, pwl,
+                        report, set_trim, transient, update_start, update_waves)
+from tools import trim
+from tools.measure import mean_power_uw, samples_at, track_err_lsb
+
+LOGIC = os.path.join(ROOT, "build", "logic", "tdac_ctrl.spice")
+CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
+                     "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+LOGIC_PINS = [f"code_in{k}" for k in range(8)] + ["sample_in", "test_en", "tclk", "rst_n"]
+MSB = "xcore.xarr.xb7.xa.xa.xa.xa.xa.xa.xa"
+# full-scale, major-carry (127/128, 63/64, 191/192) and 1-LSB steps; codes 0 and 255 for the line
+CODES = [0, 255, 0, 127, 128, 127, 128, 129, 255, 254, 255, 0, 1, 0, 64, 63, 192, 191, 255, 0]
+
+T_PAD = 2.5e-6
+
+
+def counter_ic(vdd):
+    """.ic lines that start the test counter at 255: each dfrtp's slave latch (a_1108_47#, which
+    equals Q while RESET_B is high) at 1 and its inverse (a_1283_21#) at 0."""
+    flops = []
+    with open(LOGIC) as f:
+        for line in f:
+            w = line.split()
+            if w and w[-1] == "sky130_fd_sc_hd__dfrtp_1":
+                flops.append(w[0].lower())
+    if len(flops) != 8:
+        raise SpiceError(f"expected 8 counter flip-flops in {LOGIC}, found {len(flops)}")
+    return "\n".join(f".ic v(xctrl.{x}.a_1108_47#)={vdd!r} v(xctrl.{x}.a_1283_21#)=0" for x in flops)
+
+
+def normal_waves():
+    w = update_waves(CODES)
+    waves = {f"code_in{k}": w[f"d{k}"] for k in range(8)}
+    waves.update(sample_in=w["phi"], rst_n=[(10e-9, 1)], test_en=[])
+    return waves
+
+
+def circuit(vdd):
+    lines = [f"Vsup vdd 0 {vdd!r}", "Iref vdd iref 10u", "Rref iref 0 100meg"]
+    for b in range(4):
+        lines += [f"Vt{b} t{b}s 0 0", f"Rt{b} t{b}s t{b} 1k"]
+    for p in LOGIC_PINS:
+        lines += [f"Vw{p} {p}w 0 PWL(0 0 1 0)", f"R{p} {p}w {p} 1k"]
+    lines += ["Xctrl vdd 0 " + " ".join(LOGIC_PINS) + " d0 d1 d2 d3 d4 d5 d6 d7 phi muxen tdac_ctrl",
+              "Xcore vdd 0 iref t0 t1 t2 t3 d0 d1 d2 d3 d4 d5 d6 d7 phi muxen vhold atest tdac_core"]
+    return "\n".join(lines) + "\n" + COMPARATOR_AND_PAD + counter_ic(TESTER_VDD) + "\n"
+
+
+def set_waves(s, waves, vdd, starts=None):
+    for p in LOGIC_PINS:
+        alter_pwl(s, f"vw{p}", waves.get(p, []), vdd, (starts or {}).get(p, 0))
+
+
+def main():
+    for path in (LOGIC, CELLS):
+        if not os.path.isfile(path):
+            raise SpiceError(f"missing {path} (run make logic first)")
+    vdd, temp = corner()
+    s = Session("whole", circuit(vdd), includes=[CELLS, LOGIC] + CORE)
+    try:
+        # the tester, through the test mode
+        s.alter_dc("vsup", TESTER_VDD)
+        s.temp(TESTER_TEMP)
+        set_trim(s, TESTER_TRIM, TESTER_VDD)
+        set_waves(s, {"test_en": [(5e-9, 1)]}, TESTER_VDD, starts={"rst_n": 1})
+        t_read = T_PAD
+        tester = transient(s, t_read, ["v(atest)"], "tester.txt", tmax=5e-9)
+        v8 = float(tester[-1, 1])
+        try:
+            k = trim.pick(v8, ATEST_OFFSET_V)
+        except ValueError as e:
+            raise SpiceError(f"trim pick failed for ATEST = {v8} V: {e}") from None
+        # the run: its corner, the picked trim, normal mode
+        s.alter_dc("vsup", vdd)
+        set_trim(s, k, vdd)
+        s.temp(temp)
+        set_waves(s, normal_waves(), vdd)
+        t_stop = update_start(len(CODES) + 1)
+        data = transient(s, t_stop, ["v(vhold)", "i(vsup)", "v(xcore.iout)",
+                                     f"v({MSB}.x)", f"v({MSB}.c)"], "whole.txt")
+        v_iref = s.value("v(iref)[0]")  # at t = 0: the run's corner
+    finally:
+        s.close()
+    t = data[:, 0]
+    reads = [update_start(n + 1) + T_SETTLE - 5e-9 for n in range(len(CODES))]
+    held = samples_at(t, data[:, 1], reads)
+    power = mean_power_uw(t, -data[:, 2], vdd, update_start(1), update_start(len(CODES)))
+    t_fs = update_start(2) - 0.5e-9   # end of the first sample phase at code 255
+    iout, x, c = (samples_at(t, data[:, j], [t_fs])[0] for j in (3, 4, 5))
+    report(track_err_lsb=track_err_lsb(CODES, held), power_uw=power, trim_code=k, v_iref=v_iref,
+           v_atest_trim8=v8, v_iout_255=iout, msb_cas_vsd=x - c)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ValueError) as e:
+        print(f"whole: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,47 @@
+* tdac_sh: sample-and-hold between the DAC node and the comparator's reference input.
+* PHI high samples IN onto C_H through an lvt transmission gate; PHI low holds. Half-size dummies
+* on OUT, switched in antiphase, cancel the gate's channel charge. The block makes its own phases.
+* Ports: VDD VSS IN (DAC node, 0..1.05 V) PHI (from a logic cell) OUT (VHOLD, to comparator gate).
+* Budgets: R_on <= 5 kOhm at 0..1.05 V, ss_cold (benches/sh_ron.sp); leakage into OUT <= 1 nA
+* with 1 V across, ff_hot (benches/sh_leak.sp); pedestal <= 0.5 mV at 0..1 V, tt
+* (benches/sh_pedestal.sp). C_H 0.52 pF nominal keeps the settling tau near 13 ns at ss_cold.
+* Diffusions: 0.29 um strips; the two fingers of each main device share OUT in the middle,
+* so each finger carries half of that strip.
+.subckt tdac_sh VDD VSS IN PHI OUT
+
+* Phase chain. PHI falls: PHIB rises (main pfet off), PHIN falls (main nfet off), then DB rises
+* (nfet dummy on) and DN falls (pfet dummy on). The dummies close after the switch opens, or they
+* would draw their charge from IN through the still-closed gate (see docs/failures.md).
+* I1: drives both main pfet gates (~20 fF); 2/1 um for a sharp turn-off (a 1/0.5 um
+* inverter left 0.24 mV of pedestal against 0.17 mV with 2 x 5 um pfets).
+XI1P PHIB PHI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI1N PHIB PHI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I2: drives both main nfet gates (~10 fF) and I3; same size as I1 so both edges match.
+XI2P PHIN PHIB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2N PHIN PHIB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I3, I4: one stage each of delay for the dummies; minimum size, their loads are small.
+XI3P DB PHIN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3N DB PHIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI4P DN DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI4N DN DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Main nfet, 2 x 2/0.25: carries the gate up to ~0.8 V. L = 0.25, not 0.15: the lvt device has
+* a reverse short-channel effect, so 0.25 has the lower Vt (R_on peak 2.8 vs 3.3 kOhm with
+* 2 x 5 um pfets) and 14x less off current at ff_hot (0.11 vs 1.5 nA for 2 x 2/0.15).
+XMN1 IN PHIN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XMN2 IN PHIN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* Main pfet, 2 x 3/0.35 (minimum L): takes over above ~0.75 V where the nfet fades; sets the
+* R_on peak, 3.9 kOhm at 0.9 V, ss_cold (4.0 kOhm at 0.88 V on a 0.01 V grid). No wider: its
+* channel charge sets how much the pedestal moves with the DAC node's capacitance. Behind the
+* 10 kOhm load, 2 x 5 um (2.8 kOhm) passes 0.5 mV below 0.35 pF on the node; 2 x 3 um, 0.28 pF.
+XMP1 IN PHIB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.435 pd=6.58 ps=3.29
+XMP2 IN PHIB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.435 pd=6.58 ps=3.29
+* Dummies: one finger each of the main device (half size), source and drain on OUT, gates in
+* antiphase and late; they take back the half of the channel charge that the switch leaves on OUT.
+XDN OUT DB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP OUT DN OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* C_H: MiM 16 x 16 um, 0.52 pF nominal (0.49..0.61 pF on OUT in all, cap low..high). Large enough
+* for droop (0.11 nA at ff_hot: 0.01 LSB over 200 ns) and pedestal; small enough for settling.
+XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends tdac_sh

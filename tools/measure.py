@@ -1,0 +1,149 @@
+"""Figures of the tdac benches, computed from arrays read out of the simulations.
+
+Every function raises ValueError on missing, NaN, too short or garbled input,
+so a figure is never computed from a broken run.
+"""
+import numpy as np
+
+LSB_V = 1.000 / 256  # 3.90625 mV, 1.000 V reference over 256 codes
+FS_V = 255 * LSB_V   # ideal held level at code 255
+
+
+def _array(x, name, n_min=1):
+    """x as a 1-D float array of at least n_min finite values."""
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not numeric") from None
+    if a.ndim != 1 or a.size < n_min:
+        raise ValueError(f"{name}: need a 1-D array of at least {n_min} values, got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: contains NaN or inf")
+    return a
+
+
+def _scalar(x, name):
+    a = _array(np.atleast_1d(x), name)
+    if a.size != 1:
+        raise ValueError(f"{name}: need one value, got {a.size}")
+    return float(a[0])
+
+
+def _waveform(t, y):
+    """(t, y) as equal-length arrays with t strictly increasing."""
+    t, y = _array(t, "t", 2), _array(y, "y", 2)
+    if t.size != y.size:
+        raise ValueError(f"t and y differ in length ({t.size} vs {y.size})")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not strictly increasing")
+    return t, y
+
+
+def dnl_inl(v):
+    """Endpoint DNL and INL (LSB) of the static DAC voltages v of codes 0..255 in order.
+
+    lsb = (v[255] - v[0]) / 255; dnl[i] = (v[i+1] - v[i]) / lsb - 1 for i in 0..254;
+    inl[i] = (v[i] - v[0] - i*lsb) / lsb. Returns (max |dnl|, max |inl|, dnl, inl).
+    """
+    v = _array(v, "v")
+    if v.size != 256:
+        raise ValueError(f"v: need 256 codes, got {v.size}")
+    if not v[255] > v[0]:
+        raise ValueError("v: code 255 is not above code 0")
+    lsb = (v[255] - v[0]) / 255
+    dnl = np.diff(v) / lsb - 1
+    inl = (v - v[0]) / lsb - np.arange(256)
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), dnl, inl
+
+
+def fs_err_pct(v_held_255):
+    """Signed full-scale error (%) of the held level at code 255 against 255/256 V, over 1.000 V."""
+    return 100 * (_scalar(v_held_255, "v_held_255") - FS_V) / 1.000
+
+
+def samples_at(t, y, times):
+    """y(t) linearly interpolated at each of times (all inside t[0]..t[-1])."""
+    t, y = _waveform(t, y)
+    times = _array(np.atleast_1d(times), "times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError(f"times outside the data {t[0]:g}..{t[-1]:g}")
+    return np.interp(times, t, y)
+
+
+def _crossings(t, y, level, rising):
+    t, y = _waveform(t, y)
+    level = _scalar(level, "level")
+    above = y > level
+    i = np.flatnonzero(above[1:] & ~above[:-1] if rising else above[:-1] & ~above[1:])
+    if i.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} edge through {level:g}")
+    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def rising_edges(t, y, level):
+    """Interpolated times where y(t) goes from at-or-below level to above it."""
+    return _crossings(t, y, level, rising=True)
+
+
+def falling_edges(t, y, level):
+    """Interpolated times where y(t) goes from above level to at-or-below it."""
+    return _crossings(t, y, level, rising=False)
+
+
+def droop_lsb(t, v, t_start, t_stop):
+    """Largest |v(t) - v(t_start)| over t_start..t_stop, in LSB (a magnitude).
+
+    Uses the data points inside the window plus v interpolated at both ends.
+    """
+    t, v = _waveform(t, v)
+    t_start, t_stop = _scalar(t_start, "t_start"), _scalar(t_stop, "t_stop")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start:g}..{t_stop:g} not inside the data {t[0]:g}..{t[-1]:g}")
+    ends = np.interp([t_start, t_stop], t, v)
+    inside = v[(t > t_start) & (t < t_stop)]
+    return float(np.max(np.abs(np.concatenate([ends, inside]) - ends[0]))) / LSB_V
+
+
+def track_err_lsb(codes, held):
+    """Worst |held - line(code)| over all updates, in LSB of the endpoint line.
+
+    The line runs through the mean held level of code 0 and of code 255;
+    its LSB is (h255 - h0) / 255. codes and held are per update, equal length.
+    """
+    codes, held = _array(codes, "codes"), _array(held, "held")
+    if codes.size != held.size:
+        raise ValueError(f"codes and held differ in length ({codes.size} vs {held.size})")
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > 255:
+        raise ValueError("codes: need integers 0..255")
+    if not (np.any(codes == 0) and np.any(codes == 255)):
+        raise ValueError("codes: need code 0 and code 255 to set the line")
+    h0, h255 = held[codes == 0].mean(), held[codes == 255].mean()
+    if not h255 > h0:
+        raise ValueError("held: code 255 is not above code 0")
+    lsb = (h255 - h0) / 255
+    return float(np.max(np.abs(held - (h0 + codes * lsb)))) / lsb
+
+
+def settle_err_lsb(held, final):
+    """Worst |held - final| over paired samples, in LSB_V (a magnitude)."""
+    held, final = _array(np.atleast_1d(held), "held"), _array(np.atleast_1d(final), "final")
+    if held.size != final.size:
+        raise ValueError(f"held and final differ in length ({held.size} vs {final.size})")
+    return float(np.max(np.abs(held - final))) / LSB_V
+
+
+def mean_power_uw(t, i_supply, vdd, t_start, t_stop):
+    """Mean power (uW) drawn from a supply of vdd volts over t_start..t_stop: vdd times the
+    time average of i_supply (A, positive out of the supply), by the trapezoid rule on the data
+    points inside the window and the interpolated ends."""
+    t, i = _waveform(t, i_supply)
+    vdd = _scalar(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    t0, t1 = _scalar(t_start, "t_start"), _scalar(t_stop, "t_stop")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window {t0}..{t1} is not inside the data {t[0]}..{t[-1]}")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    iw = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    return float(vdd * np.sum((iw[1:] + iw[:-1]) * np.diff(tw)) / 2 / (t1 - t0) * 1e6)
