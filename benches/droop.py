@@ -9,9 +9,7 @@ After the tester's replay (benches/tdac_bench.py): PHI high 20..200 ns at code 0
 code 255 at 205 ns, PHI low until 450 ns; PHI high 450..650 ns (C_H takes 255), falls at 650 ns,
 code 0 at 655 ns, PHI low until 900 ns.
 """
-import sys
-
-from tdac_bench import SpiceError, T_CODE, report, start, transient
+from tdac_bench import report, run, start, T_CODE, transient
 from tools.measure import droop_lsb
 
 FALLS = (200e-9, 650e-9)
@@ -34,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as e:
-        print(f"droop: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "droop")

@@ -8,10 +8,7 @@ run through the core: code 0, code 255 (sampled in its last 100 ns), code 0 (the
 VHOLD holds 255). The held level is VHOLD just before update 2's sample phase: 95 ns into the hold,
 the last moment the comparator decides on it.
 """
-import sys
-
-from tdac_bench import (SpiceError, T_SETTLE, report, start, transient, update_start,
-                        update_waves)
+from tdac_bench import report, run, start, T_SETTLE, transient, update_start, update_waves
 from tools.measure import fs_err_pct, samples_at
 
 CODES = [0, 255, 0]
@@ -31,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as e:
-        print(f"fs: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "fs")

@@ -10,10 +10,7 @@ After the tester's replay (benches/tdac_bench.py) five updates run at 5 MHz: cod
 phase); its final value is VHOLD at the operating point with that code and the switch closed, in the
 same session, at the run's corner.
 """
-import sys
-
-from tdac_bench import (SpiceError, report, set_override, start, transient, update_start,
-                        update_waves)
+from tdac_bench import report, run, set_override, start, transient, update_start, update_waves
 from tools.measure import LSB_V, samples_at, settle_err_lsb
 
 R_ON_PEAK_CODE = 228
@@ -41,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as e:
-        print(f"settle: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "settle")

@@ -21,9 +21,7 @@ same tables was tried first: ngspice fell into gmin stepping at a third of its p
 took 5-11 minutes; docs/failures.md.)
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
-import sys
-
-from tdac_bench import COMPARATOR_AND_PAD, Session, SpiceError, corner, replay, report
+from tdac_bench import COMPARATOR_AND_PAD, corner, replay, report, run, Session, SpiceError
 from tools.measure import dnl_inl, samples_at
 
 MSB = "xarr.xb7.xa.xa.xa.xa.xa.xa.xa"   # one unit of bit 7
@@ -129,8 +127,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as e:
-        print(f"sweep: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "sweep")

@@ -147,6 +147,16 @@ def start(title, waves=None, extra="", includes=()):
     return s, vdd, temp, k, v8
 
 
+def run(main, name):
+    """Run a bench's main(): a failed simulation or a figure that can't be computed exits with
+    status 1 and its reason, so signoff counts the run as failed, never as a pass."""
+    try:
+        main()
+    except (SpiceError, ValueError) as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)
+
+
 def report(**figures):
     """Print figures as signoff reads them: 'name = number'."""
     for name, value in figures.items():

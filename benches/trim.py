@@ -8,11 +8,8 @@ V(k) / 0.99609375 V: the full-scale gain against the ideal 1 LSB = 0.3906 uA int
 holds at tt, where the load is 10.00 kOhm. The prediction is trim.predict(V(8), k), the ratio law
 the tester's pick relies on.
 """
-import sys
-
-from tdac_bench import (SpiceError, TESTER_TEMP, TESTER_VDD, circuit, core_tester_state, report,
-                        set_trim, CORE)
-from tdac_bench import Session
+from tdac_bench import (circuit, CORE, core_tester_state, report, run, Session, set_trim,
+                        SpiceError, TESTER_TEMP, TESTER_VDD)
 from tools import trim
 
 NOMINAL_FS_V = 255 / 256
@@ -41,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as e:
-        print(f"trim: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "trim")

@@ -20,11 +20,9 @@ and normal mode follow in the same session: a reset, then 20 updates, each code 
 95 ns into the next update's hold phase.
 """
 import os
-import sys
-
-from tdac_bench import (COMPARATOR_AND_PAD, CORE, ROOT, T_SETTLE, TESTER_TEMP, TESTER_TRIM,
-                        TESTER_VDD, ATEST_OFFSET_V, Session, SpiceError, alter_pwl, corner, pwl,
-                        report, set_trim, transient, update_start, update_waves)
+from tdac_bench import (alter_pwl, ATEST_OFFSET_V, COMPARATOR_AND_PAD, CORE, corner, report, ROOT,
+                        run, Session, set_trim, SpiceError, T_SETTLE, TESTER_TEMP, TESTER_TRIM,
+                        TESTER_VDD, transient, update_start, update_waves)
 from tools import trim
 from tools.measure import mean_power_uw, samples_at, track_err_lsb
 
@@ -117,8 +115,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError) as e:
-        print(f"whole: {e}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "whole")
