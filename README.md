@@ -55,11 +55,31 @@ parts not built yet. This first cut ends OPEN.
 ## Results
 
 Every figure below comes from the schematic: no block is drawn yet, and tdac_core's wire loads
-are estimates. Each names its run. "CI" is the signoff run of this commit (build/signoff/tdac,
-spec/table.md); "sim" is a `signoff sim` run at the corner named (runs/benches.md).
+are estimates. Each names its run. "CI" is the signoff run of commit 69c922b in a fresh clone
+(runs/ci.md; build/signoff/tdac/spec/table.md); "sim" is a `signoff sim` run at the corner named (runs/benches.md).
 
-RESULTS_TABLE
+| Row (limit) | Figure | Corner | Run |
+|---|---|---|---|
+| main_typ: held level off the endpoint line (<= 0.5 LSB) | 0.22 LSB | tt | whole, CI |
+| main_corners (<= 1.0 LSB) | 0.29 / 0.28 LSB | ss_cold / ff_hot | whole, CI (ss_cold) and sim (ff_hot) |
+| power at 5 MHz with the reference (<= 470 uW) | 282 uW | tt | whole, CI |
+| DNL, 30 fixed-seed dies a corner (<= 0.8 LSB; stretch 0.5) | 0.31 LSB worst of 90 (0.05-0.31) | ss_cold, sample 6 | sweep, CI |
+| INL, endpoint, same dies (<= 1.0 LSB) | 0.24 LSB worst of 90 (0.07-0.24) | ss_cold, sample 6 | sweep, CI |
+| full-scale error of the held level after trim, 27 C (+/-1.5%) | -0.43..-0.53% / -0.59..-0.72% / -0.83..-0.90% over 1.62-1.98 V | tt / ss_cold / ff_hot | fs, sim; CI worst -0.90% |
+| full-scale drift at -40 / 85 C with the 27 C trim (reported) | -3.2% / +2.7% (tt) | tt | fs, sim |
+| settling at the end of the sample phase (<= 0.5 LSB) | 0.44 LSB (0 -> 255) | ss_cold | settle, CI (array not yet extracted) |
+| hold droop over 200 ns (<= 0.25 LSB) | 0.017 LSB | ff_hot | droop, CI |
+| model against transistors (<= 0.25 LSB) | not built | | pending |
+| trim span g(0) <= 0.82, g(15) >= 1.18; steps <= 2.5% | 0.819, 1.182; largest 2.488% | tt | trim, CI (project rows) |
+| trim.py's prediction of each trim level | within 0.025% | tt | trim, CI (project row, <= 0.25%) |
+| S/H R_on over 0-1.05 V (<= 5 kOhm) | 3.86 kOhm at 0.90 V | ss_cold | sh_ron, sim |
+| S/H leakage into VHOLD (<= 1 nA); pedestal (<= 0.5 mV) | 0.11 nA; 0.16 mV | ff_hot; tt | sh_leak, sh_pedestal, sim |
+| test mux R_on (<= 5 kOhm); off capacitance (<= 20 fF) | 2.78 kOhm; 4.9 fF | ss_cold | mux_ron, sim |
+| supply sensitivity of full scale, 1.62-1.98 V (budget 0.1%) | 0.046% / 0.055% | tt / ss_cold | bias deck (code 255, trim 8), sim |
+
+The CI run of this commit prints every row with its figure and status (signoff's spec/table.md).
 
 Not built yet, and listed in signoff/pending: the real-number model and its row, the logic's
-self-checking bench, reset test and OpenROAD flow, the drawn array, the four planted faults, the
+self-checking bench, reset test and OpenROAD flow, the drawn array, three of the four planted
+faults (the fourth, the dead PMOS half of the sample switch, is in and caught by droop), the
 crossings, and the datasheet.

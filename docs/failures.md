@@ -6,12 +6,12 @@ said), its cause, and the fix. Newest last.
 ## Reference mirror and trim (spice/tdac_ref.sp)
 
 1. **Replica gave the sources too much headroom.** With the VBC replica an lvt diode 0.42/4 at
-   ~1 uA, each unit source had Vds - Vdsat = 0.22-0.32 V (op255 deck at tt, ss_cold, ff_hot), and
+   ~1 uA, each unit source had Vds - Vdsat = 0.22-0.32 V (bias deck at tt, ss_cold, ff_hot), and
    at ss/85 C/1.62 V the cascode fell into triode (margin -0.13 V at V(IOUT) = 1.15 V, untrimmed).
    Cause: the diode's Vsg was far above the cascode's. Fix: 0.42/1.5 fed by 6 leg units, which
    tracks the cascode over corners: margin 0.084-0.108 V at all four.
 2. **Narrow trim legs carried less current.** The trim steps came out 2.04-3.68% against a
-   designed 2.47-2.49% (trim-law deck, tt). Cause: the 1 um wide leg carried 31% less per um than
+   designed 2.47-2.49% (16 trim codes at their operating points, tt; now the bench trim). Cause: the 1 um wide leg carried 31% less per um than
    the 74 um fixed leg (narrow-width effect), so every trim bit was weak. Fix: every NMOS leg and
    the input diode are made of one unit device, nfet_01v8 2/16, with m= on the kit device.
 3. **The half unit was not half.** Alternate trim steps were 2.43% and 2.50%. Cause: bit 0's
@@ -27,49 +27,72 @@ said), its cause, and the fix. Newest last.
    ~0.5 V; the cascodes' gate-drain overlap moved VBC by 5.8 mV, which the replica (~20 uS)
    restores in ~250 ns. Fix: a 14 pF pfet gate capacitor from VBC to VDD (kick 1 mV). A bigger
    cascode (8/4) was tried and made it worse (4.2 mV low): more gate charge.
-6. **Open: VBP kicked by a full-scale step.** After fix 5, VBP still rises ~0.25 mV at a
-   full-scale step and relaxes over ~1 us (110 pF of source gates on the diode's ~135 uS); at
-   gm/I ~ 8/V that is 0.25% of full scale, so settle reads 0.61 LSB at ss_cold (row 0.5).
-   Listed in signoff/pending.
-7. **Open: supply sensitivity.** V(255) moves 13.8 mV (1.4%) from 1.62 to 1.98 V at tt (op255
-   deck), against a 0.1% budget. Cause: the NMOS legs' drains sit at V(VBP), which follows VDD,
-   while the input diode sits at its Vgs (R2 foresaw it). Listed in signoff/pending.
+6. **VBP kicked by a full-scale step.** After fix 5, VBP still rose ~0.25 mV at a full-scale step
+   and relaxed over ~1 us (86-110 pF of source gates on the diode's ~135 uS); at gm/I ~ 8/V that is
+   0.25% of full scale, and settle read 0.61 LSB at ss_cold (row 0.5). Cause: the common node's
+   0.46 V swing moves each source's drain ~5.5 mV through the 2/1 cascode (gain ~80), and at a
+   source margin of 0.086 V the source's gate-drain capacitance is 11 fF (channel, not overlap),
+   ~18 fC in all. Fix: a longer replica (0.42/2.05) gives the sources ~0.18 V of margin, where
+   that capacitance is ~3.5 fF: the kick fell to ~72 uV, the held level at full scale is 0.9 mV
+   below the DC reading (fs, tt), and settle reads 0.44 LSB at ss_cold. Tried and dropped: a 2/2
+   cascode (-1.1 mV, 40 mV less headroom), a 4/2 cascode (-2.76 mV), more capacitance on VBC or
+   VBP (0.05 mV and 0.27 mV for 14 pF and 43 pF).
+7. **Supply sensitivity.** V(255) moved 13.8 mV (1.4%) from 1.62 to 1.98 V at tt (bias deck),
+   against a 0.1% budget. Cause: the NMOS legs' drains sit at V(VBP), which follows VDD, while the
+   input diode sits at its Vgs (R2 foresaw it). Fix: every NMOS unit has its own nfet_01v8_lvt 8/4
+   cascode with its gate at the IREF node (the input's cascode sits in the IREF path), so the leg
+   devices sit at 0.20-0.22 V whatever V(VBP) does: 0.046% at tt, 0.055% at ss_cold. Cascoding
+   alone left 0.095-0.12%, from the sources' own output conductance at 0.08 V of margin; fix 6's
+   margin took it the rest of the way. Smaller cascodes (4/2, 2/1) left 0.07-0.1%.
+8. **The trim law had to move again.** With the legs cascoded, the counts of fix 4 (which relied
+   on the legs losing current with k) stepped up to 2.523%. Fix: legs 74 + k, diode 45 - k/2,
+   g(k)/g(8) = (74 + k)/(90 - k): 2.461-2.488%, g(0) = 0.819, g(15) = 1.182, and trim.py's
+   prediction within 0.025% of every code (bench trim, tt).
+9. **Open: cascode headroom hot at low supply, untrimmed.** At ss/85 C/1.62 V and trim 8 the
+   DAC node reaches 1.157 V and the cascode margin is -0.044 V; at the trim such a die gets from
+   the tester (V(255) = 1.048 V) it is +0.054 V. The crossings that close this are listed in
+   signoff/pending.
 
 ## Sample-and-hold and test mux (spice/tdac_sh.sp, spice/tdac_mux.sp)
 
-8. **Dummies closed with the switch.** Pedestal -2.4 mV at 0 V (sh_pedestal, tt). Cause: the
+10. **Dummies closed with the switch.** Pedestal -2.4 mV at 0 V (sh_pedestal, tt). Cause: the
    dummies were driven from the switch's own phases, so the nfet dummy closed before the nfet
    switch opened and drew its charge from IN. Fix: two more inverter stages, so the dummies close
    40-80 ps after the switch opens: 0.19 mV.
-9. **Switch leakage at minimum length.** 1.52 nA into VHOLD at ff_hot with the nfet at 2 x 2/0.15
+11. **Switch leakage at minimum length.** 1.52 nA into VHOLD at ff_hot with the nfet at 2 x 2/0.15
    (sh_leak; budget 1 nA). Cause: short-channel off current. Fix: L = 0.25, where the lvt model
    also has a lower Vt: 0.11 nA, and a lower R_on.
-10. **Dead band between the devices.** R_on 6.25 kOhm at 0.80 V (sh_ron, ss_cold) with a 2 x 3/0.35
-    pfet beside 2 x 1/0.15 nfets. Fix: the L = 0.25 nfet of item 9 reaches higher: 3.9 kOhm.
-11. **A wider pfet made the pedestal depend on the node.** 2 x 5 um pfets gave R_on 2.8 kOhm but a
+12. **Dead band between the devices.** R_on 6.25 kOhm at 0.80 V (sh_ron, ss_cold) with a 2 x 3/0.35
+    pfet beside 2 x 1/0.15 nfets. Fix: the L = 0.25 nfet of item 11 reaches higher: 3.9 kOhm.
+13. **A wider pfet made the pedestal depend on the node.** 2 x 5 um pfets gave R_on 2.8 kOhm but a
     pedestal over 0.5 mV once the DAC node had less than 0.35 pF. Fix: back to 2 x 3 um; the
     pedestal holds to ~0.28 pF on the node (see docs/review.md for the node's capacitance).
 
 ## Test logic (rtl/)
 
-12. **Outputs with no driver after mapping.** Cause: Yosys did not know the kit cells' pin
+14. **Outputs with no driver after mapping.** Cause: Yosys did not know the kit cells' pin
     directions. Fix: read_liberty -lib before synthesis.
-13. **Ports out of order.** read_slang put D first. Fix: rtl/synth.tcl passes the port order to
+15. **Ports out of order.** read_slang put D first. Fix: rtl/synth.tcl passes the port order to
     rtl/spice_ports.py, which checks it against the module.
 
 ## Benches
 
-14. **A static sweep by operating points was too slow.** One operating point a code took 3-7 s:
+16. **A static sweep by operating points was too slow.** One operating point a code took 3-7 s:
     ngspice fell into gmin stepping at most codes (the mux off leaves ATEST on 100 MOhm; the
     comparator pair with its second input at 0.5 V sits at the edge of cut-off). A DC sweep that
     moved the switch gates smoothly with the code still fell into gmin stepping at a third of its
     points (5-11 minutes a die). Bench sources written as nested floor() expressions also cost
     ~30 s to load. Fix: the code steps in a transient, 100 ns a code, with gear integration, and
     the bench checks it against operating points at four codes (static_check_uv, 101 uV at tt).
-15. **The stepped sweep was not static.** First with the mux on (12 pF on the node: ~120 ns), then
+17. **The stepped sweep was not static.** First with the mux on (12 pF on the node: ~120 ns), then
     with the sample switch closed (C_H on the node: an 11 ns tail), the codes read 0.2-9 mV off
     their operating points. Fix: the sweep runs with the switch open and the mux off, as the node
     is while it settles in normal mode.
-16. **A long PWL was ignored.** The whole bench's TCLK, 255 pulses written as a 1,021-point PWL and
+18. **A long PWL was ignored.** The whole bench's TCLK, 255 pulses written as a 1,021-point PWL and
     given to the running session with alter, never moved: ATEST read 0 V and the trim pick failed.
     Fix: TCLK is a PULSE source with a pulse count.
+19. **Counting to 255 in the whole bench was too slow.** The replay through the test mode with 255
+    TCLK edges had not finished after 15 minutes: every edge switches the array as transistors
+    (~5 s of simulation an edge). Fix: the counter's eight flip-flops start at 255 by an initial
+    condition on their slave latches, with RST_N high, and the replay reads ATEST after 2.5 us of
+    pad settling in test mode; the counting itself is shown by benches/ctrl_smoke.sp.

@@ -10,7 +10,7 @@ figures marked (CI) come from the signoff run of the commit (spec/table.md, writ
 | # | Finding | Run or test | Result |
 |---|---|---|---|
 | R1 | transmission gates' dead band | bench sh_ron: R_on of tdac_sh at 0-1.05 V in 0.05 V steps, ss_cold (project row sh_ron, <= 5 kOhm); settle steps to and from code 228, where R_on peaks | 3.86 kOhm at 0.90 V (sim); settle 0.17 LSB for 0 -> 228 at ss_cold (sim). Met. |
-| R2 | headroom and bias at 1.62 V | sweep prints v_vbp, v_vbc, the MSB unit's source and cascode Vds - Vdsat and its common node over IOUT at code 255, every corner; the ss/85 C/1.62 V crossing is not run yet | tt: source margin 0.18 V, cascode 0.35 V, common node 11 mV over IOUT (op255 deck, sim). ss/85 C/1.62 V at trim 8 (untrimmed, V(IOUT) = 1.157 V): cascode -0.044 V; at the trim such a die gets (V(IOUT) = 1.048 V) +0.054 V (sim). Crossings: pending. |
+| R2 | headroom and bias at 1.62 V | sweep prints v_vbp, v_vbc, the MSB unit's source and cascode Vds - Vdsat and its common node over IOUT at code 255, every corner; the ss/85 C/1.62 V crossing is not run yet | tt: source margin 0.18 V, cascode 0.35 V, common node 11 mV over IOUT (bias deck, sim). ss/85 C/1.62 V at trim 8 (untrimmed, V(IOUT) = 1.157 V): cascode -0.044 V; at the trim such a die gets (V(IOUT) = 1.048 V) +0.054 V (sim). Crossings: pending. |
 | R3 | every bench replays the trim | sweep, fs, settle, droop, whole and trim replay the tester on their own die in one ngspice session (benches/tdac_bench.py; whole through the logic's test mode) and print trim_code; whole prints v_iout_255 and msb_cas_vsd | done for all benches; whole at ss_cold: see spec/table.md (CI) |
 | R4 | trim law and pick | tests/test_trim.py (R/R_tt = 0.85, 1.0, 1.14 pick 15, 8, 3; garbled readings fail); bench trim (every code through tdac_core, project rows trim_*); fs at ss, tt, ff and three supplies | law steps 2.461-2.488%, g(0) = 0.819, g(15) = 1.182, prediction within 0.025% of every code (sim, tt); fs_err -0.59..-0.90% at ss_cold and ff_hot (sim). Met. |
 | R5 | droop bench and the dead-PMOS fault | bench droop: VHOLD from PHI fall + 5 ns to + 205 ns while the node steps full scale both ways, ff_hot | 0.017 LSB (sim). The planted fault is not written yet (pending). |
