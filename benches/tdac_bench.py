@@ -120,14 +120,20 @@ def core_run_state(s, vdd):
     set_override(s, {})
 
 
-def replay(s, vdd_run, temp_run, tester_state=core_tester_state, run_state=core_run_state):
+def read_atest_op(s):
+    """The tester's DC reading: ATEST at the operating point."""
+    s.cmd("op")
+    return s.value("v(atest)")
+
+
+def replay(s, vdd_run, temp_run, tester_state=core_tester_state, run_state=core_run_state,
+           read=read_atest_op):
     """The tester on this die, then the run's corner with the picked trim. Returns (k, V8)."""
     s.alter_dc("vsup", TESTER_VDD)
     s.temp(TESTER_TEMP)
     set_trim(s, TESTER_TRIM, TESTER_VDD)
     tester_state(s, TESTER_VDD)
-    s.cmd("op")
-    v8 = s.value("v(atest)")
+    v8 = read(s)
     try:
         k = trim.pick(v8, ATEST_OFFSET_V)
     except ValueError as e:

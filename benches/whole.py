@@ -20,10 +20,10 @@ and normal mode follow in the same session: a reset, then 20 updates, each code 
 95 ns into the next update's hold phase.
 """
 import os
-from tdac_bench import (alter_pwl, ATEST_OFFSET_V, COMPARATOR_AND_PAD, CORE, corner, report, ROOT,
-                        run, Session, set_trim, SpiceError, T_SETTLE, TESTER_TEMP, TESTER_TRIM,
-                        TESTER_VDD, transient, update_start, update_waves)
-from tools import trim
+
+from tdac_bench import (alter_pwl, COMPARATOR_AND_PAD, CORE, corner, replay, report, ROOT, run,
+                        Session, SpiceError, T_SETTLE, TESTER_VDD, transient, update_start,
+                        update_waves)
 from tools.measure import mean_power_uw, samples_at, track_err_lsb
 
 LOGIC = os.path.join(ROOT, "build", "logic", "tdac_ctrl.spice")
@@ -81,23 +81,11 @@ def main():
     vdd, temp = corner()
     s = Session("whole", circuit(vdd), includes=[CELLS, LOGIC] + CORE)
     try:
-        # the tester, through the test mode
-        s.alter_dc("vsup", TESTER_VDD)
-        s.temp(TESTER_TEMP)
-        set_trim(s, TESTER_TRIM, TESTER_VDD)
-        set_waves(s, {"test_en": [(5e-9, 1)]}, TESTER_VDD, starts={"rst_n": 1})
-        t_read = T_PAD
-        tester = transient(s, t_read, ["v(atest)"], "tester.txt", tmax=5e-9)
-        v8 = float(tester[-1, 1])
-        try:
-            k = trim.pick(v8, ATEST_OFFSET_V)
-        except ValueError as e:
-            raise SpiceError(f"trim pick failed for ATEST = {v8} V: {e}") from None
-        # the run: its corner, the picked trim, normal mode
-        s.alter_dc("vsup", vdd)
-        set_trim(s, k, vdd)
-        s.temp(temp)
-        set_waves(s, normal_waves(), vdd)
+        k, v8 = replay(
+            s, vdd, temp,
+            tester_state=lambda s, v: set_waves(s, {"test_en": [(5e-9, 1)]}, v, starts={"rst_n": 1}),
+            run_state=lambda s, v: set_waves(s, normal_waves(), v),
+            read=lambda s: float(transient(s, T_PAD, ["v(atest)"], "tester.txt", tmax=5e-9)[-1, 1]))
         t_stop = update_start(len(CODES) + 1)
         data = transient(s, t_stop, ["v(vhold)", "i(vsup)", "v(xcore.iout)",
                                      f"v({MSB}.x)", f"v({MSB}.c)"], "whole.txt")
