@@ -9,7 +9,7 @@ The circuit is the array and its load as the static code sweep sees them: tdac_r
 tdac_load, tdac_sh with the comparator pair, tdac_mux with the pad and tester on ATEST. The replay
 closes the sample switch and turns the mux on; the sweep opens the switch and turns the mux off, as
 in normal mode while the node settles: C_H (0.5 pF) or the pad (12 pF) on the node would stretch
-its time constant from ~3 ns to 11 ns or 120 ns (docs/failures.md). The bit drivers are left out: at DC their outputs are the rails.
+its time constant from ~3 ns to 11 ns or 120 ns (doc/failures.md). The bit drivers are left out: at DC their outputs are the rails.
 Each switch gate is a bench source that follows the code as a piecewise-linear table of one
 voltage, through 1 kOhm: at whole codes the gates sit on the rails; between codes the incoming
 switch turns on before the outgoing one turns off.
@@ -18,7 +18,7 @@ cascodes in ~3 ns), and each code is read 1 ns before the next step. The bench a
 operating point at codes 0, 127, 128 and 255 and prints static_check_uv, the largest difference
 between the two: the sweep is static only while that stays at a few microvolts. (A DC sweep of the
 same tables was tried first: ngspice fell into gmin stepping at a third of its points, and one die
-took 5-11 minutes; docs/failures.md.)
+took 5-11 minutes; doc/failures.md.)
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
 from tdac_bench import COMPARATOR_AND_PAD, corner, replay, report, run, Session, SpiceError

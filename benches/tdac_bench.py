@@ -27,7 +27,7 @@ TESTER_VDD = 1.8       # the tester's reading: 1.80 V, 27 C, trim 8, code 255
 TESTER_TEMP = 27
 TESTER_TRIM = 8
 # ATEST minus the held level, which trim.py takes off its prediction. First cut: 0 V, until the
-# fs bench has measured the pedestal and the mux drop at tt (docs/datasheet.md says which run).
+# fs bench has measured the pedestal and the mux drop at tt (doc/datasheet.md says which run).
 ATEST_OFFSET_V = 0.0
 
 PINS = [f"d{k}" for k in range(8)] + ["phi", "muxen"]

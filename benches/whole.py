@@ -14,7 +14,7 @@ The tester is replayed through the logic's own test mode, at the step where the 
 the eight counter flip-flops start at 255 (an initial condition on each slave latch, RST_N high),
 TEST_EN goes high, so D = 255 with PHI and MUXEN high, and after 2.5 us for the pad (12 pF behind
 ~11 kOhm) to settle ATEST is read at 27 C, 1.80 V, trim 8. Counting up to 255 on TCLK in the
-transient was tried and took over 15 minutes (255 full array switchings; docs/failures.md); the
+transient was tried and took over 15 minutes (255 full array switchings; doc/failures.md); the
 counting itself is shown by benches/ctrl_smoke.sp. tools/trim.py picks the code; the run's corner
 and normal mode follow in the same session: a reset, then 20 updates, each code held and read
 95 ns into the next update's hold phase.

@@ -9,7 +9,7 @@
 *   k adds 2^k leg units and removes 2^k half-units of diode.
 *   The counts put the law's centre (74 + k = 90 - k - 1 near k = 7.5) mid-range, so the steps are
 *   flat on paper (2.47-2.49%, g(15)/g(0) = 1.443): with cascoded legs the leg current no longer
-*   falls as V(VBP) drops with k, so the law is the paper law (docs/failures.md).
+*   falls as V(VBP) drops with k, so the law is the paper law (doc/failures.md).
 * Budget: <= 30 uA from VDD with IREF; VBP and VBC >= 0.05 V inside what their drivers need; the
 *   replica sets VBC so each unit source keeps Vds - Vdsat >= 0.1 V at full scale (less Cgd: see
 *   XMR). Full scale moves <= 0.1% over VDD 1.62-1.98 V. No feedback loop, no start-up state: all
@@ -24,7 +24,7 @@ XMC D VBC x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * Half unit: two sources in series give half the unit current from the same VBP. The lower one
 * is 4.28 um wide, not 4, to make up for its body effect (its source sits above VDD - 0.3 V):
 * 0.500 of a unit at tt, 0.495-0.504 at ss_cold and ff_hot; with 4 um it was 0.487, which made
-* alternate trim steps 2.43% and 2.50% (docs/failures.md).
+* alternate trim steps 2.43% and 2.50% (doc/failures.md).
 .subckt tdac_ref_half VDD VBP VBC D
 XMS1 y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 x VBP y VDD sky130_fd_pr__pfet_01v8 w=4.28 l=12 ad=1.241 as=1.241 pd=9.14 ps=9.14
@@ -39,7 +39,7 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .subckt tdac_ref VDD VSS IREF T0 T1 T2 T3 VBP VBC
 * --- NMOS side: a self-cascode mirror. Leg unit: nfet_01v8 W/L = 2/16, ~0.19 uA, and every leg
 * is made of that one unit (m= on the kit device), so narrow-width effects cancel in the leg
-* ratios (a W = 1 leg carried 31% less per um than a wide one: docs/failures.md). m= copies share
+* ratios (a W = 1 leg carried 31% less per um than a wide one: doc/failures.md). m= copies share
 * one mismatch draw: the fixed legs' and the input's draws only move full scale, which the trim
 * takes out.
 * Cascodes: every unit (input and legs) has its own nfet_01v8_lvt 8/4 on top, gate at IREF (the
@@ -47,7 +47,7 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * every leg sit at the same Vds = V(IREF) - Vgs(cascode) = 0.20 V (ss_cold) to 0.22 V (ff_hot),
 * above their Vdsat (0.09-0.13 V), whatever V(VBP) does. Without them the legs sat at V(VBP) =
 * VDD - Vsg(source) (0.42-0.77 V over 1.62-1.98 V at tt) against the input's 0.64 V, and full
-* scale moved 1.4% over the supply range (docs/failures.md). 8/4: W/L = 2 keeps it in weak
+* scale moved 1.4% over the supply range (doc/failures.md). 8/4: W/L = 2 keeps it in weak
 * inversion (Vdsat ~0.04 V), so the legs stay saturated down to V(VBP) = 0.32 V (ss_cold, 1.62 V,
 * k = 15); L = 4 for output resistance: the bottom Vds moves ~2 mV over V(VBP) 0.4-0.8 V, 0.03% of
 * current (4/2: 0.07%, 2/1: 0.1%). lvt so the cascode's Vgs is well below the input's and leaves
@@ -85,7 +85,7 @@ XMCR VBC IREF nr VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=6 ad=2.32 as=2.32 pd=
 * 0.08-0.10): a full-scale step lifts every unit's source drain by ~7 mV (the 2/1 cascode's gain
 * is ~80 over the common node's 0.46 V swing), and that drain couples into VBP through the
 * source's Cgd, which falls from 11 fF (0.086 V above Vdsat) to ~3.5 fF here; the kick on VBP
-* (which relaxes over ~0.7 us) fell from 0.25 mV to 0.07 mV (docs/failures.md). The price is
+* (which relaxes over ~0.7 us) fell from 0.25 mV to 0.07 mV (doc/failures.md). The price is
 * cascode headroom at ss/85 C/1.62 V: Vds - Vdsat of the cascode is +0.054 V at V(IOUT) = 1.05 V,
 * the array's budget point, but -0.04 V for an untrimmed die at trim 8 (V(IOUT) = 1.157 V).
 XMR VBC VBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -152,7 +152,7 @@ XSP3 VBP T3B r3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * --- Bypass of VBC to VDD. A full-scale code step moves the common node of every unit by ~0.5 V,
 * and the cascodes' gate-drain overlap kicks VBC (5.8 mV with no bypass at tt, recovering through
 * the replica's ~20 uS in ~250 ns, so the held level at full scale was 2.5 mV low after 200 ns:
-* docs/failures.md). pfet_01v8 gate capacitors, inverted (VBC sits 0.4-1.0 V below VDD):
+* doc/failures.md). pfet_01v8 gate capacitors, inverted (VBC sits 0.4-1.0 V below VDD):
 * 4 x 20/20 um, ~14 pF. (Doubling it moved the held level by only 0.05 mV: not worth its area.)
 XCB1 VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCB2 VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

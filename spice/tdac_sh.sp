@@ -11,7 +11,7 @@
 
 * Phase chain. PHI falls: PHIB rises (main pfet off), PHIN falls (main nfet off), then DB rises
 * (nfet dummy on) and DN falls (pfet dummy on). The dummies close after the switch opens, or they
-* would draw their charge from IN through the still-closed gate (see docs/failures.md).
+* would draw their charge from IN through the still-closed gate (see doc/failures.md).
 * I1: drives both main pfet gates (~20 fF); 2/1 um for a sharp turn-off (a 1/0.5 um
 * inverter left 0.24 mV of pedestal against 0.17 mV with 2 x 5 um pfets).
 XI1P PHIB PHI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -36,7 +36,7 @@ measures at its corner, in one ngspice session (benches/tdac_bench.py).
 | benches/ | ngspice benches: Python command benches that hold one session a die, and plain decks |
 | signoff/ | tdac.limits.toml (the locked specification rows), tdac.toml (this project's configuration), pending |
 | tests/ | pytest tests of tools/ |
-| docs/ | review.md (the design reviews' findings and their runs), failures.md (design failures, cause and fix) |
+| doc/ | design_review.rst (the review table: each finding, its run and result), failures.md (design failures, cause and fix) |
 | runs/ | bench times and CI's total |
 
 ## Sign-off

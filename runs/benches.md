@@ -7,7 +7,7 @@ architecture (R7).
 
 | Bench | Corner | Wall time | Budget | Note |
 |---|---|---|---|---|
-| sweep | tt | 2 min 42 s a die | 60 s a die | over budget: one stepped transient of 256 codes, 100 ns each (docs/failures.md, 14-15); 90 dies in CI |
+| sweep | tt | 2 min 42 s a die | 60 s a die | over budget: one stepped transient of 256 codes, 100 ns each (doc/failures.md, 14-15); 90 dies in CI |
 | fs | tt, five points (3 supplies at 27 C, -40 C, 85 C) | 35 s for the five, run side by side (~32 s each) | 60 s a point | |
 | settle | ss_cold | 48 s | 2 min | |
 | droop | ff_hot | 53 s | 2 min | |

@@ -66,7 +66,7 @@ said), its cause, and the fix. Newest last.
     pfet beside 2 x 1/0.15 nfets. Fix: the L = 0.25 nfet of item 11 reaches higher: 3.9 kOhm.
 13. **A wider pfet made the pedestal depend on the node.** 2 x 5 um pfets gave R_on 2.8 kOhm but a
     pedestal over 0.5 mV once the DAC node had less than 0.35 pF. Fix: back to 2 x 3 um; the
-    pedestal holds to ~0.28 pF on the node (see docs/review.md for the node's capacitance).
+    pedestal holds to ~0.28 pF on the node (see doc/design_review.rst for the node's capacitance).
 
 ## Test logic (rtl/)
 
@@ -96,3 +96,11 @@ said), its cause, and the fix. Newest last.
     (~5 s of simulation an edge). Fix: the counter's eight flip-flops start at 255 by an initial
     condition on their slave latches, with RST_N high, and the replay reads ATEST after 2.5 us of
     pad settling in test mode; the counting itself is shown by benches/ctrl_smoke.sp.
+
+## Sweep, convergence and CI time
+
+## Trim, full scale and crossings
+
+## Drawn array (layout/tdac_array.py)
+
+## Settling
