@@ -4,7 +4,7 @@
 * Ports: VDD VSS IN (DAC node, 0..1.05 V) PHI (from a logic cell) OUT (VHOLD, to comparator gate).
 * Budgets: R_on <= 5 kOhm at 0..1.05 V, ss_cold (benches/sh_ron.sp); leakage into OUT <= 1 nA
 * with 1 V across, ff_hot (benches/sh_leak.sp); pedestal <= 0.5 mV at 0..1 V, tt
-* (benches/sh_pedestal.sp). C_H 0.52 pF nominal keeps the settling tau near 13 ns at ss_cold.
+* (benches/sh_pedestal.sp). C_H 0.46 pF nominal, the low end of the 0.45-0.6 pF window: see XCH.
 * Diffusions: 0.29 um strips; the two fingers of each main device share OUT in the middle,
 * so each finger carries half of that strip.
 .subckt tdac_sh VDD VSS IN PHI OUT
@@ -41,7 +41,10 @@ XMP2 IN PHIB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.435 pd=
 XDN OUT DB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP OUT DN OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* C_H: MiM 16 x 16 um, 0.52 pF nominal (0.49..0.61 pF on OUT in all, cap low..high). Large enough
-* for droop (0.11 nA at ff_hot: 0.01 LSB over 200 ns) and pedestal; small enough for settling.
-XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* C_H: MiM 15 x 15 um, 0.46 pF; 0.43..0.54 pF on OUT in all (sh_leak's cout_pf at ff_hot and
+* ss_cold). Settling sets the top: the sample phase shares C_H's old level with the DAC node, whose
+* capacitance at full scale is 0.88 pF (every on unit's common node rides on it), and recovers with
+* tau ~ R_L (C_node + C_H) ~ 16 ns at ss_cold (doc/failures.md). Droop (0.11 nA: 0.01 LSB over
+* 200 ns at cap low), pedestal (0.10 mV) and kT/C (95 uV rms) set the floor.
+XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends tdac_sh
