@@ -11,8 +11,8 @@
 *   flat on paper (2.47-2.49%, g(15)/g(0) = 1.443): with cascoded legs the leg current no longer
 *   falls as V(VBP) drops with k, so the law is the paper law (doc/failures.md).
 * Budget: <= 30 uA from VDD with IREF; VBP and VBC >= 0.05 V inside what their drivers need; the
-*   replica sets VBC so each unit source keeps Vds - Vdsat >= 0.1 V at full scale (less Cgd: see
-*   XMR). Full scale moves <= 0.1% over VDD 1.62-1.98 V. No feedback loop, no start-up state: all
+*   replica sets VBC so each unit source keeps Vds - Vdsat >= 0.06 V at full scale (0.11-0.22 V:
+*   see XMR). Full scale moves <= 0.1% over VDD 1.62-1.98 V. No feedback loop, no start-up state: all
 *   bias comes from IREF. Shown by benches/trim.py (the 16 codes), benches/fs.py and the
 *   operating point that benches/sweep.py prints.
 *
@@ -79,16 +79,20 @@ XSN3 VBP T3 s3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * follow V(VBC) (0.56-1.22 V).
 XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR VBC IREF nr VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* --- Cascode replica: a narrow lvt diode, 0.42/2.05 at 1.2 uA. VBC = VDD - Vsg(MR); the unit source
-* keeps Vds = Vsg(MR) - Vsg(cascode), and MR's Vov tracks the lvt cascode's over corners.
-* L = 2.05 (was 1.5) gives the sources Vds - Vdsat of 0.14-0.20 V at code 255, trim 8 (was
-* 0.08-0.10): a full-scale step lifts every unit's source drain by ~7 mV (the 2/1 cascode's gain
-* is ~80 over the common node's 0.46 V swing), and that drain couples into VBP through the
-* source's Cgd, which falls from 11 fF (0.086 V above Vdsat) to ~3.5 fF here; the kick on VBP
-* (which relaxes over ~0.7 us) fell from 0.25 mV to 0.07 mV (doc/failures.md). The price is
-* cascode headroom at ss/85 C/1.62 V: Vds - Vdsat of the cascode is +0.054 V at V(IOUT) = 1.05 V,
-* the array's budget point, but -0.04 V for an untrimmed die at trim 8 (V(IOUT) = 1.157 V).
-XMR VBC VBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- Cascode replica: VBC = VDD - I_R R - Vsg(MR), so each unit source sits at Vsd = I_R R
+* (0.34 V at tt) whatever the temperature. MR is three of the unit's cascode (lvt 2/1) carrying
+* the replica sink's 1.2 uA, the unit cascode's current density, with its source I_R R below VDD
+* like the unit cascode's: the two Vsg cancel, body effect included. A flat Vsd keeps the sources
+* well saturated when cold, where their gate-drain capacitance (the path by which a full-scale
+* step's common-node swing kicks VBP) is 2.2 fF at a 0.22 V margin against 4.4 fF at 0.16 V with
+* the single strong-inversion diode this replaces, and leaves the cascode more room when hot:
+* source / cascode Vds - Vdsat at code 255 0.22 / 0.21 V at ss_cold, 0.20 / 0.094 V at ss, 85 C,
+* 1.62 V (trim 3), 0.11 / 0.57 V at ff_hot, where res low shrinks I_R R (budget >= 0.06 V each).
+* R: res_high_po, 0.35 um wide (the replica's accuracy is not a matching figure), 290 um, ~290 kOhm.
+XRR VDD rs VSS sky130_fd_pr__res_high_po_0p35 l=290
+XMR1 VBC VBC rs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 VBC VBC rs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR3 VBC VBC rs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- PMOS diode: 37 fixed units and a fixed half unit (37.5), then removable 0.5, 1, 2, 4 units
 * (45 units at k = 0). A removable part's drain reaches VBP through an lvt NMOS switch that a
 * trim bit opens; the drain node sits at VBP (<= 0.86 V), so an NMOS switch with its gate at VDD

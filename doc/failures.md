@@ -104,3 +104,28 @@ said), its cause, and the fix. Newest last.
 ## Drawn array (layout/tdac_array.py)
 
 ## Settling
+
+S1. **Settling: the node's capacitance, not only the bias kick.** settle read 0.44 LSB at ss_cold
+   (0 -> 255; 255 -> 0 0.004 LSB, since a bias error does not show at code 0). Taken apart on the
+   schematic at ss_cold, trim 3, with exploratory decks beside the bench (VBP held by 1 uF, an
+   AC probe on the DAC node): 1.15 mV of the 1.71 mV was the sample phase's own RC, 0.55 mV the
+   bias. The DAC node carries 0.88 pF at code 255 against 0.16 pF at code 0: each on unit's
+   common node (cascode drain, both switch sources, the on switch's channel, ~2.8 fF) rides on
+   IOUT, against the plan's 0.4 pF for C_node. C_H's old level shares with that node when the
+   switch closes (a ~0.35 V dip at 0 -> 255) and recovers with tau ~ R_L (C_node + C_H), ~16 ns.
+   Fix: C_H at the low end of its window, 15 x 15 um (0.46 pF): 0.345 LSB. A 1/1 cascode (-0.11 pF
+   on the node) gave 0.32 LSB and was not taken (a unit change for 0.03 LSB).
+S2. **The VBP kick came from a replica that tracked temperature the wrong way.** With the VBP
+   path held the error fell from 0.345 to 0.21 LSB; 40 pF more on VBP bought only 0.04 LSB, a 2/2
+   or 2/1.5 cascode (less swing on the source drains, but less source margin) 0.01 LSB. Cause: the
+   replica, one strong-inversion lvt diode (0.42/2.05), set the sources' Vsd to Vsg(MR) -
+   Vsg(cascode), which grows ~0.1 V from -40 to 85 C: the sources sat 0.16 V above Vdsat when cold,
+   where their gate-drain capacitance was 4.4 fF, and a full-scale step's 3.9 mV on the 255 source
+   drains pushed 0.06 mV onto VBP, which relaxes over ~1 us; hot, the cascode kept only 0.077 V
+   (bias operating points at code 255, ss, 1.62 V, trim 3). Fix: VBC = VDD - I_R R - Vsg(MR) with
+   MR three unit cascodes at the unit's current density: the sources sit at I_R R = 0.34 V at
+   every temperature. Source margin cold 0.22 V (Cgd 2.2 fF), cascode margin hot 0.094 V; VBP's
+   kick 0.036 mV; settle 0.286 LSB (settle, ss_cold, schematic). The price: res low shrinks I_R R,
+   and at ff_hot the sources keep 0.11 V (budget 0.06 V), where the kick grows: whole at ff_hot
+   0.30 -> 0.44 LSB (limit 1.0; runs/settle.md). Mixes of a shorter diode and a smaller
+   resistor (0.42/1.5 with 60 um, 0.42/1.8 with 40 um) left the cold Cgd at 2.7-3.5 fF.
