@@ -31,3 +31,25 @@ Operating points behind attempt 9 (code 255, trim 3 at ss; trim 8 tt; trim 12 ff
 cascode Vds - Vdsat in V, first cut -> attempt 9: ss_cold 0.16/0.26 -> 0.22/0.21; ss 85 C 1.62 V
 0.22/0.077 -> 0.20/0.094; ff_hot 0.19/0.50 -> 0.11/0.57; ff 85 C 1.62 V 0.18/0.14 -> 0.11/0.22;
 tt 0.18/0.35 -> 0.17/0.36.
+
+## The hot crossing: ss, 85 C, 1.62 V, res and cap high (locked corner ss_cold moved to 85 C)
+
+Found by the crossings (runs/crossings.md): settle 0.88 LSB on the first cut. Same method as
+above (trim 3, 0 -> 255, schematic, 2026-12-22).
+
+| # | Change | Run | err_lsb | Kept |
+|---|---|---|---|---|
+| 0 | first cut | crossings | 0.88 | was |
+| 1 | C_H 15 x 15 um and the resistor replica (attempts 1 and 9 above) | bench, `--at temp=85` | 0.691 | yes |
+| 2 | 1 + cascodes 1/1 in unit, diode units and replica | deck | 0.606 | no |
+| 3 | 1 + 2 x 20/20 um nfet gate capacitor across the replica's resistor (rs to VSS) | deck | 0.684 | no |
+| 4 | 2 + 3 | deck | 0.602 | no |
+| 5 | 1 + cascodes 1/1.5 | deck | 0.756 | no |
+
+Why hot is worse: the DAC node carries 1.06 pF at code 255 at 85 C (0.88 pF at -40 C), the load is
+11.4 kOhm, C_H 0.54 pF (cap high): tau ~ 18.6 ns, and the RC part alone leaves ~1.8 mV after
+100 ns; the common nodes swing 0.48 V at the step (0.25 V cold: the lvt dump switch's Vsg falls
+when hot), the cascode's gain falls to ~47, and VBP takes a 0.09 mV kick (0.9 mV of bias error
+in all). Attempt 2 also gives 0.229 LSB at ss_cold, but leaves the cascode 0.055 V above Vdsat
+at ss, 85 C, 1.62 V (budget 0.06 V) and changes the drawn unit: not taken. The row stays unmet at
+0.69 LSB (signoff/pending), with these attempts.
