@@ -4,14 +4,17 @@
 #   make logic    tdac_ctrl synthesised to sky130_fd_sc_hd and written as a SPICE netlist
 # Longer runs, recorded under runs/ when made:
 #   make bench B=settle C=ss_cold   one bench at one corner, no mismatch
-#   make crossings                  the crossings of the specification's ranges (see runs/)
+#   make crossings                  the crossings of the specification's ranges, once, outside CI:
+#                                   crossings/tdac_crossings.toml, recorded in runs/crossings.md
+#   make atest-offset               after a circuit change: the ATEST-to-held offset that
+#                                   tools/trim.py subtracts, measured at tt, into tools/atest_offset.toml
 
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main logic test pytest signoff bench clean
+.PHONY: all main logic test pytest signoff bench crossings atest-offset clean
 
 all: main
 
@@ -36,6 +39,24 @@ B ?= whole
 C ?= tt
 bench: logic
 	signoff sim signoff/tdac.toml $(B) --corner $(C) --samples 0
+
+# The crossings: each block's shortest bench (bias, sh_*, mux_ron; settle for the drivers), the
+# trimmed headroom and the full-scale error at all six, and the static sweep (INL, DNL) at the two
+# with the least headroom. Two ngspice runs at a time; each run's log stays under build/crossings/.
+CROSSINGS := ss_cold_rlow,ss_hot_lowv,ff_hot_lowv,ff_cold_highv,tt_rchigh,tt_rclow
+CROSSING_BENCHES := bias headroom fs settle sh_ron sh_leak sh_pedestal mux_ron
+crossings:
+	mkdir -p build
+	set -o pipefail; signoff sim crossings/tdac_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+		--out build/crossings/blocks | tee build/crossings-blocks.log
+	set -o pipefail; signoff sim crossings/tdac_crossings.toml sweep --corner ss_hot_lowv,ss_cold_rlow -j 2 \
+		--out build/crossings/sweep | tee build/crossings-sweep.log
+
+# The bench writes the file in its run folder even when the fresh figure disagrees with the
+# committed one (the row atest_offset_record fails then); the copy fails if the run made none.
+atest-offset:
+	-signoff sim signoff/tdac.toml atest_offset --corner tt --samples 0 --out build/atest_offset
+	cp build/atest_offset/spec/atest_offset/tt/atest_offset.toml tools/atest_offset.toml
 
 clean:
 	rm -rf build spec

@@ -30,6 +30,37 @@ XMS1 y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8
 XMS2 x VBP y VDD sky130_fd_pr__pfet_01v8 w=4.28 l=12 ad=1.241 as=1.241 pd=9.14 ps=9.14
 XMC D VBC x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tdac_ref_half
+* NMOS leg unit: nfet_01v8 2/16, ~0.19 uA. Drain D, gate G (the IREF node), source and body VSS.
+* Every input unit and leg unit is its own instance, in nested pairs (n2 = 2 n1, ..., n64 = 2 n32)
+* as the array's units are, so each has its own mismatch draw: an m= copy shares one draw, which
+* would make an 8-unit trim leg as far off as one unit and hide what mismatch does to a trim step.
+.subckt tdac_ref_n1 D G VSS
+XM D G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tdac_ref_n1
+.subckt tdac_ref_n2 D G VSS
+Xa D G VSS tdac_ref_n1
+Xb D G VSS tdac_ref_n1
+.ends tdac_ref_n2
+.subckt tdac_ref_n4 D G VSS
+Xa D G VSS tdac_ref_n2
+Xb D G VSS tdac_ref_n2
+.ends tdac_ref_n4
+.subckt tdac_ref_n8 D G VSS
+Xa D G VSS tdac_ref_n4
+Xb D G VSS tdac_ref_n4
+.ends tdac_ref_n8
+.subckt tdac_ref_n16 D G VSS
+Xa D G VSS tdac_ref_n8
+Xb D G VSS tdac_ref_n8
+.ends tdac_ref_n16
+.subckt tdac_ref_n32 D G VSS
+Xa D G VSS tdac_ref_n16
+Xb D G VSS tdac_ref_n16
+.ends tdac_ref_n32
+.subckt tdac_ref_n64 D G VSS
+Xa D G VSS tdac_ref_n32
+Xb D G VSS tdac_ref_n32
+.ends tdac_ref_n64
 * Trim inverter for a static trim bit (minimum sizes: it only holds a switch gate).
 .subckt tdac_ref_inv VDD VSS A Y
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
@@ -55,18 +86,22 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * Input: 50 units and a 2.6 um wide part (~1.3 units) that centre g(0) on 0.819 at tt, in the window
 * 0.8176..0.82 where g(0) <= 0.82 and g(15) >= 1.18 both hold. Its cascode counts 51 units (0.6%
 * more current per cascode than the legs' moves the bottom Vds by ~0.2 mV, < 0.01% of current).
-XMNI ni IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI32 ni IREF VSS tdac_ref_n32
+XNI16 ni IREF VSS tdac_ref_n16
+XNI2 ni IREF VSS tdac_ref_n2
 XMNJ ni IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMCI IREF IREF ni VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=51 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Fixed legs: 74 units and their cascodes.
-XMNF nf IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=74 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNF64 nf IREF VSS tdac_ref_n64
+XNF8 nf IREF VSS tdac_ref_n8
+XNF2 nf IREF VSS tdac_ref_n2
 XMCF VBP IREF nf VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=74 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Trim legs: 1, 2, 4, 8 units, each with its cascodes, through an lvt switch at the top (gate at
 * VDD when on: Vgs >= 1.3 V; ~1.6 uA drops < 5 mV, which the cascode takes up).
-XMN0 n0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1 n1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3 n3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN0 n0 IREF VSS tdac_ref_n1
+XN1 n1 IREF VSS tdac_ref_n2
+XN2 n2 IREF VSS tdac_ref_n4
+XN3 n3 IREF VSS tdac_ref_n8
 XMC0 s0 IREF n0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC1 s1 IREF n1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC2 s2 IREF n2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

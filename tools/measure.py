@@ -147,3 +147,19 @@ def mean_power_uw(t, i_supply, vdd, t_start, t_stop):
     tw = np.concatenate(([t0], t[inside], [t1]))
     iw = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
     return float(vdd * np.sum((iw[1:] + iw[:-1]) * np.diff(tw)) / 2 / (t1 - t0) * 1e6)
+
+
+def worst_magnitude(values):
+    """(index, value) of the entry of largest magnitude, sign kept; the first on a tie."""
+    v = _array(values, "values")
+    i = int(np.argmax(np.abs(v)))
+    return i, float(v[i])
+
+
+def geometric_steps(lo, hi, max_step):
+    """Points lo..hi (both included) in equal ratio steps no larger than 1 + max_step."""
+    lo, hi, max_step = _scalar(lo, "lo"), _scalar(hi, "hi"), _scalar(max_step, "max_step")
+    if not (0 < lo < hi and 0 < max_step < 1):
+        raise ValueError(f"need 0 < lo < hi and 0 < max_step < 1, got {lo}, {hi}, {max_step}")
+    n = int(np.ceil(np.log(hi / lo) / np.log1p(max_step) - 1e-9))
+    return lo * (hi / lo) ** (np.arange(n + 1) / n)
