@@ -6,17 +6,20 @@ At 27 C, 1.80 V, code 255, sample switch closed and mux on, the bench reads ATES
 code k = 0..15 through the core's own T0..T3 pins (so crossed trim bits show). g(k) is
 V(k) / 0.99609375 V: the full-scale gain against the ideal 1 LSB = 0.3906 uA into 10 kOhm, which
 holds at tt, where the load is 10.00 kOhm. The prediction is trim.predict(V(8), k), the ratio law
-the tester's pick relies on.
+the tester's pick relies on (with no offset: both sides are ATEST readings).
+The rows run on 10 fixed-seed mismatch dies at tt: each leg unit draws its own mismatch
+(spice/tdac_ref.sp), so a step that mismatch moves past its limit shows.
 """
 from tdac_bench import (circuit, CORE, core_tester_state, report, run, Session, set_trim,
                         SpiceError, TESTER_TEMP, TESTER_VDD)
+from fs import SOLVER
 from tools import trim
 
 NOMINAL_FS_V = 255 / 256
 
 
 def main():
-    s = Session("trim", circuit(TESTER_VDD), includes=CORE)
+    s = Session("trim", circuit(TESTER_VDD, extra=SOLVER), includes=CORE)
     try:
         s.temp(TESTER_TEMP)
         core_tester_state(s, TESTER_VDD)

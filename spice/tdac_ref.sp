@@ -68,11 +68,18 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .ends tdac_ref_inv
 
 .subckt tdac_ref VDD VSS IREF T0 T1 T2 T3 VBP VBC
-* --- NMOS side: a self-cascode mirror. Leg unit: nfet_01v8 W/L = 2/16, ~0.19 uA, and every leg
-* is made of that one unit (m= on the kit device), so narrow-width effects cancel in the leg
-* ratios (a W = 1 leg carried 31% less per um than a wide one: doc/failures.md). m= copies share
-* one mismatch draw: the fixed legs' and the input's draws only move full scale, which the trim
-* takes out.
+* --- NMOS side: a self-cascode mirror. Leg unit: nfet_01v8 W/L = 2/16, ~0.19 uA (tdac_ref_n1),
+* and every leg and the input are made of that one unit, so narrow-width effects cancel in the
+* leg ratios (a W = 1 leg carried 31% less per um than a wide one: doc/failures.md).
+* Matching: each unit of the input, the fixed legs and the trim legs is its own instance (nested
+* pairs above), so each draws its own mismatch. A trim step is set by the units that toggle
+* against the sum of the others: with one shared draw per leg, an 8-unit leg erred as much as one
+* unit and the fixed 74 as much as one, and a step's spread under mismatch could not be seen.
+* Measured with 10 fixed-seed dies at tt (bench trim): a step moves by 0.012% (bit 0) to 0.06%
+* (bit 2's carry) sigma, and full scale by 0.3% sigma (doc/failures.md).
+* The cascodes stay m= copies of one device: a cascode's Vt error moves its bottom unit's Vds by
+* that error, ~1 mV, which moves the unit's current by ~0.01% (L = 16): far below the bottom
+* units' own ~0.7%.
 * Cascodes: every unit (input and legs) has its own nfet_01v8_lvt 8/4 on top, gate at IREF (the
 * input's Vgs, ~0.64 V at tt). Same current per cascode, so the bottom units of the input and of
 * every leg sit at the same Vds = V(IREF) - Vgs(cascode) = 0.20 V (ss_cold) to 0.22 V (ff_hot),
@@ -111,7 +118,8 @@ XSN1 VBP T1 s1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XSN2 VBP T2 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN3 VBP T3 s3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Replica sink: 6 leg units, ~1.2 uA through the VBC diode, cascoded like the legs so it does not
-* follow V(VBC) (0.56-1.22 V).
+* follow V(VBC) (0.56-1.22 V). One m= device: its mismatch (~1.5% of 1.2 uA) moves VBC by <1 mV
+* and no gain, so it needs no draw of its own per unit.
 XMNR nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR VBC IREF nr VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * --- Cascode replica: a narrow lvt diode, 0.42/2.05 at 1.2 uA. VBC = VDD - Vsg(MR); the unit source
@@ -166,7 +174,9 @@ XD35 VDD VBP VBC VBP tdac_ref_unit
 XD36 VDD VBP VBC VBP tdac_ref_unit
 XD37 VDD VBP VBC VBP tdac_ref_unit
 XDH VDD VBP VBC VBP tdac_ref_half
-* Removable: bit 0 a half unit, bit 1 one unit, bit 2 two, bit 3 four.
+* Removable: bit 0 a half unit, bit 1 one unit, bit 2 two, bit 3 four. Each unit is its own
+* instance of tdac_ref_unit (the array's source and cascode), so each removable unit draws its own
+* mismatch, as the fixed diode units and the array's units do.
 XI0 VDD VSS T0 T0B tdac_ref_inv
 XI1 VDD VSS T1 T1B tdac_ref_inv
 XI2 VDD VSS T2 T2B tdac_ref_inv
