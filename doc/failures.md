@@ -101,6 +101,38 @@ said), its cause, and the fix. Newest last.
 
 ## Trim, full scale and crossings
 
+20. **Trim legs shared one mismatch draw.** Every NMOS leg, the input and the trim legs were m=
+    copies of one nfet_01v8 2/16, so an 8-unit trim leg erred as much as one unit and the trim
+    rows, run without mismatch, could not see a step moved by it. Fix: each unit its own instance
+    (nested pairs in spice/tdac_ref.sp, as the array's units); the trim rows run on 10 fixed-seed
+    dies at tt. The nominal die is unchanged (the cascodes and replica stay m= copies: argued in
+    the file).
+21. **Open: the trim rows fail under mismatch.** With the legs split (bench trim, tt, 10 dies,
+    schematic): the largest step is 2.485-2.598% (9 of 10 over 2.5%), g(0) 0.8148-0.8235 (4 over
+    0.82), g(15) 1.1761-1.1865 (4 under 1.18); the prediction holds (0.049-0.138%, row 0.25%).
+    A step's sigma is 0.012% where only bit 0 toggles and 0.025-0.06% at the carries; full scale
+    has 0.3% sigma (array, diode and input together). Cause: the limits leave no room for it.
+    g(15)/g(0) >= 1.18/0.82 = 1.439 over 15 steps needs an average step of 2.458%, so with every
+    step <= 2.5% a step may vary by 0.04% in all; and g(0) may lie only in 0.8147..0.82 even with
+    every step at 2.5%, against 0.3% sigma of the die's own gain. Reaching 0.004% sigma of a step
+    would take the leg and diode units ~100 times their area. Not mended: listed, with the
+    figures, for a decision on the trim pins' rows. The row the product needs per die, full scale
+    after trim (fs_err and fs_iref_scan), holds with a 2.6% step (half of it is 1.3%).
+22. **numpy numbers reached ngspice.** The first run of the IREF scan failed at its first point
+    on all three parts: 'no such function as np.float64' after `alter iref dc=np.float64(8.5e-06)`.
+    Cause: the scan's points were numpy scalars, whose repr names the type. Fix: plain floats
+    (fs_scan.points), and a test that says so. The run failed, as it must, rather than pass.
+23. **The IREF scan was too slow for CI.** 63 points of replay and transient took ~27 s a point
+    with ngspice's default solver (~28 core-minutes). Fix: KLU (`.options klu`), which gives the
+    same held level to 1 nV in half the time, and a transient that starts at the code-0 operating
+    point with the switch closed in place of a whole code-0 update (same level to 1 uV): ~15
+    core-minutes for the row, three parts side by side.
+24. **Item 9 settled: the untrimmed die's cascode headroom at ss/85 C/1.62 V.** The bias deck reads
+    -0.044 V at trim 8 there, but no die runs at trim 8 away from the tester (27 C, 1.80 V). A
+    bench that replays the tester first (benches/headroom.py) reads +0.077 V on the trimmed die
+    (trim 3, V(IOUT) = 1.023 V; crossings, schematic) and +0.218 V at the tester's own reading;
+    both are rows at ss_cold moved to 85 C (headroom_hot_lowv, headroom_tester, >= 0.06 V).
+
 ## Drawn array (layout/tdac_array.py)
 
 ## Settling
