@@ -13,6 +13,7 @@ mux off.
 """
 from tdac_bench import (CORE, circuit, corner, replay, report, run, Session,
                         set_override)
+from tools.measure import unit_margins
 
 UNIT = "xcore.xarr.xb7.xa.xa.xa.xa.xa.xa.xa"
 SRC = f"@m.{UNIT}.xms.msky130_fd_pr__pfet_01v8[vdsat]"
@@ -22,8 +23,7 @@ CAS = f"@m.{UNIT}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 def margins(s):
     """(source Vsd - Vdsat, cascode Vsd - Vdsat, common node - IOUT, V(IOUT)) at the last op."""
     x, c, out = s.value(f"v({UNIT}.x)"), s.value(f"v({UNIT}.c)"), s.value("v(xcore.iout)")
-    vdd = s.value("v(vdd)")
-    return vdd - x - s.value(SRC), x - c - s.value(CAS), c - out, out
+    return (*unit_margins(s.value("v(vdd)"), x, c, out, s.value(SRC), s.value(CAS)), out)
 
 
 def main():

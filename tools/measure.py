@@ -163,3 +163,17 @@ def geometric_steps(lo, hi, max_step):
         raise ValueError(f"need 0 < lo < hi and 0 < max_step < 1, got {lo}, {hi}, {max_step}")
     n = int(np.ceil(np.log(hi / lo) / np.log1p(max_step) - 1e-9))
     return lo * (hi / lo) ** (np.arange(n + 1) / n)
+
+
+def unit_margins(vdd, v_src_drain, v_common, v_out, vdsat_src, vdsat_cas):
+    """Headroom of one PMOS unit (source, cascode, output switch), in V:
+    (source Vsd - Vdsat, cascode Vsd - Vdsat, common node - output). The source runs from VDD to
+    v_src_drain, the cascode from there to the common node v_common, the switch on to v_out."""
+    vals = [_scalar(x, n) for x, n in ((vdd, "vdd"), (v_src_drain, "v_src_drain"),
+                                        (v_common, "v_common"), (v_out, "v_out"),
+                                        (vdsat_src, "vdsat_src"), (vdsat_cas, "vdsat_cas"))]
+    vdd, x, c, out, ds, dc = vals
+    if not vdd >= x >= c or ds <= 0 or dc <= 0:
+        raise ValueError(f"not a PMOS stack from VDD down: vdd {vdd}, drain {x}, common {c}, "
+                         f"vdsat {ds}, {dc}")
+    return vdd - x - ds, x - c - dc, c - out

@@ -47,3 +47,17 @@ def test_scan_parts_cover_the_range_once():
     for bad in (-1, 3, "0", None):
         with pytest.raises(ValueError):
             fs_scan.points(bad)
+
+
+def test_unit_margins_known_answer_and_order():
+    # VDD 1.62, source drain 1.25 (Vsd 0.37), common 1.165 (cascode Vsd 0.085), out 1.155
+    src, cas, cn = m.unit_margins(1.62, 1.25, 1.165, 1.155, 0.19, 0.129)
+    assert src == pytest.approx(0.18) and cas == pytest.approx(-0.044) and cn == pytest.approx(0.01)
+    # the two Vdsat swapped move the margins the other way
+    src2, cas2, _ = m.unit_margins(1.62, 1.25, 1.165, 1.155, 0.129, 0.19)
+    assert src2 == pytest.approx(0.241) and cas2 == pytest.approx(-0.105)
+    for bad in ((1.62, 1.7, 1.1, 1.0, 0.2, 0.1), (1.62, 1.2, 1.3, 1.0, 0.2, 0.1),
+                (1.62, 1.2, 1.1, 1.0, 0.0, 0.1), (1.62, 1.2, 1.1, 1.0, 0.2, float("nan")),
+                (1.62, 1.2, 1.1, 1.0, 0.2, "x")):
+        with pytest.raises(ValueError):
+            m.unit_margins(*bad)

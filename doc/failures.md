@@ -115,9 +115,14 @@ said), its cause, and the fix. Newest last.
     g(15)/g(0) >= 1.18/0.82 = 1.439 over 15 steps needs an average step of 2.458%, so with every
     step <= 2.5% a step may vary by 0.04% in all; and g(0) may lie only in 0.8147..0.82 even with
     every step at 2.5%, against 0.3% sigma of the die's own gain. Reaching 0.004% sigma of a step
-    would take the leg and diode units ~100 times their area. Not mended: listed, with the
-    figures, for a decision on the trim pins' rows. The row the product needs per die, full scale
-    after trim (fs_err and fs_iref_scan), holds with a 2.6% step (half of it is 1.3%).
+    would take the leg and diode units ~100 times their area. Tried: every NMOS unit four times
+    the area (two 4/16 in series, the input's part likewise; same 10 dies): bit 0's steps fell
+    from 0.012% to 0.008% sigma, but the carries kept 0.024-0.061%, which come from the PMOS
+    diode's removable units (array units, so that the diode mirrors the array), and the largest
+    step was 2.502-2.572% on all 10; g(0) and g(15) failed on 4 each as before (the attempt is not
+    kept). Not mended: listed, with the figures, for a decision on the trim pins' rows. What a die
+    needs is its full scale after trim within 1.5%: a 2.6% step quantises to 1.3%, which leaves
+    0.2% of that row for the rest.
 22. **numpy numbers reached ngspice.** The first run of the IREF scan failed at its first point
     on all three parts: 'no such function as np.float64' after `alter iref dc=np.float64(8.5e-06)`.
     Cause: the scan's points were numpy scalars, whose repr names the type. Fix: plain floats
@@ -132,6 +137,12 @@ said), its cause, and the fix. Newest last.
     bench that replays the tester first (benches/headroom.py) reads +0.077 V on the trimmed die
     (trim 3, V(IOUT) = 1.023 V; crossings, schematic) and +0.218 V at the tester's own reading;
     both are rows at ss_cold moved to 85 C (headroom_hot_lowv, headroom_tester, >= 0.06 V).
+25. **Open: settling misses at the hot crossing.** settle reads 0.88 LSB at ss/85 C/1.62 V with res
+    and cap high, and 0.5015 LSB at tt with res and cap high (row 0.5 LSB; crossings, schematic),
+    where the specification's corner (ss, -40 C) reads 0.44 LSB. VHOLD still rises 0.41 LSB in the
+    last 10 ns of the sample phase at the hot crossing: C_H's charging is unfinished, with the load
+    ~3% higher than at 27 C. Not mended here (the settling work of finding D holds the same
+    circuit); kept as the row settle_hot_lowv and listed.
 
 ## Drawn array (layout/tdac_array.py)
 
