@@ -3,7 +3,7 @@
 The specification's "Check": before the corners count as closed, each block's shortest bench runs
 once, outside CI, at the crossings that its ranges allow. `make crossings` runs them with
 crossings/tdac_crossings.toml (its own corners, outside signoff/, so CI does not run it; `signoff
-validate` accepts it). Run once on 2026-12-22, commit 93cee68 plus the settle row, on this machine
+validate` accepts it). Run once on 2026-12-22 on the files of commit 93cee68, on this machine
 (two ngspice runs at a time): 12 min 29 s wall, 24 core-minutes. Every figure is from the
 **schematic** (no block is drawn yet; tdac_core's wire loads are estimates), with no mismatch
 draw, each bench replaying the tester's trim on its die first where it depends on full scale.
