@@ -115,6 +115,18 @@ class Session:
                 return float(m.group(1))
         raise SpiceError(f"no value printed for '{expr}': {out}")
 
+    def save(self, names):
+        """Keep only these vectors in the next analyses (ngspice's `save`; without it a transient
+        keeps every node of the circuit, ~4,400 vectors here). `unsave` goes back to all."""
+        if not names:
+            raise SpiceError("save: no vectors named")
+        self.cmd("delete all")
+        self.cmd("save " + " ".join(names))
+
+    def unsave(self):
+        """Every vector again (an operating point is one row, so this costs nothing there)."""
+        self.cmd("delete all")
+
     def temp(self, celsius):
         self.cmd(f"option temp={celsius}")
 

@@ -145,10 +145,14 @@ def replay(s, vdd_run, temp_run, tester_state=core_tester_state, run_state=core_
     return k, v8
 
 
-def start(title, waves=None, extra="", includes=()):
-    """A session on this run's die, already replayed. Returns (session, vdd, temp, k, v8)."""
+def start(title, waves=None, extra="", includes=(), options=()):
+    """A session on this run's die, already replayed. Returns (session, vdd, temp, k, v8).
+    includes: more SPICE files after $SIGNOFF_NETLIST (other blocks' schematics when the netlist
+    holds a drawn block alone); options: ngspice options set before the first analysis."""
     vdd, temp = corner()
     s = Session(title, circuit(vdd, waves, extra), includes=CORE + list(includes))
+    for opt in options:
+        s.cmd(f"option {opt}")
     k, v8 = replay(s, vdd, temp)
     return s, vdd, temp, k, v8
 
@@ -195,10 +199,13 @@ def update_waves(codes):
 
 def transient(s, tstop, names, filename, tmax=2e-9):
     """One transient from the operating point at t = 0 (gear: no trapezoidal ringing on the
-    held node); returns the vectors' columns after time."""
+    held node); returns the vectors' columns after time. Only `names` and v(iref) (which the
+    benches read at t = 0) are kept: every node of the circuit would take up to 1.1 GB."""
+    s.save(list(dict.fromkeys(list(names) + ["v(iref)"])))
     s.cmd("option method=gear")
     s.cmd(f"tran 0.1n {tstop:.5e} 0 {tmax:.3e}")
     data = s.waves(names, filename)
+    s.unsave()
     if data[-1, 0] < tstop * (1 - 1e-6):
         raise SpiceError(f"the transient stopped at {data[-1, 0]:.4e} s of {tstop:.4e} s")
     return data

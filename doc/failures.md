@@ -99,6 +99,40 @@ said), its cause, and the fix. Newest last.
 
 ## Sweep, convergence and CI time
 
+20. **Open: no DC operating point without gmin stepping (design review E).** Seen: every point of a
+    .dc of tdac_ref (bias deck circuit, tt) starts dynamic gmin stepping, and so does a three-device
+    case of its replica branch (sink nfet_01v8 6 x 2/16, cascode nfet_01v8_lvt 6 x 8/4, diode
+    pfet_01v8_lvt 0.42/2, both gates at 0.6467 V). What the runs show (plain ngspice decks on the
+    kit's tt models): (a) Newton from ngspice's own starting point fails for the three devices, and
+    whether it fails changes erratically with size and bias: diode length 1.7, 2.4 or 3 um
+    converges, 1.5, 1.8-2.2, 2.6, 2.8, 3.5 and 4 um do not; gates at 0.60 V and 0.656-0.66 V
+    converge, 0.640-0.654 V and 0.70 V do not; the cascode's gate alone at 0.70-0.80 V and 1.2 V
+    converges, at 0.65-0.68, 0.9 and 1.0 V not. No node of the stack is left to leakage at the
+    solution (vbc sees 5.7 uS, the mid node 35 uS), and the devices' small-signal response agrees
+    with finite differences of the operating points to four digits. (b) Once the first point of a
+    .dc needed gmin stepping (or source stepping, true gmin stepping, or the transient operating
+    point), every later point needs it too, even in a sweep of a source that drives nothing (11 of
+    11 points). Started from .nodeset values of that same solution, the same sweeps need it at no
+    point: the three devices 0 of 11, tdac_ref alone (73 nodesets) 0 of 11, the whole core (145
+    nodesets outside the array) 0 of 11, 99 Newton iterations in all. (c) No option changed it:
+    reltol 1e-2, abstol 1e-9, vntol 1e-4, gmin 1e-10, rshunt 1e12-1e8 (1e7 spared 8 of 11 points),
+    pivtol up to 1e-3, pivrel, klu, bypass, gminsteps, noopiter, gear. (d) From nodesets, code steps
+    through tdac_drv still fall back: D jumping rail to rail at 12 of 17 points, D ramped over two
+    DC points at 40 of 65. Cause: (b) lies in ngspice's DC continuation after a fallback; (a) in its
+    Newton iteration from the default start, where no circuit cause was found. No circuit change: no
+    size of the replica shows a fault, and changing its length would move the source margin of item
+    6. A DC sweep (~9 iterations a point where it converges, against ~130 a code for the stepped
+    transient) waits for this (item 21).
+21. **The sweep through the bit drivers needs 100 ns a code.** Seen (tt, no mismatch, against a
+    sweep of 100 ns a code): 50 ns a code read codes 160-255 up to 1.1 mV off (DNL 0.27 LSB where
+    the 100 ns sweep gives 0.001 LSB); a Gray-code order, one bit changing a step, with 20 ns holds
+    (40-120 ns after bits 4-7), up to 4.2 mV off; device bypass (option bypass=1) added ~0.9 mV at
+    codes 127 and 128. Cause: near full scale the node approaches a new code with a tail of tens of
+    ns; probably each unit turned on must first lift its common node by ~0.5 V on its own 0.39 uA
+    (not separated in these runs). Fix: 100 ns a code, read 1 ns before the next edge, without
+    bypass: codes 0, 127 and 128 within 2.2 uV of their operating points. Open: the sweep stays over
+    its budget (runs/benches.md) until the DC sweep of item 20 can run.
+
 ## Trim, full scale and crossings
 
 ## Drawn array (layout/tdac_array.py)
