@@ -118,11 +118,14 @@ said), its cause, and the fix. Newest last.
     reltol 1e-2, abstol 1e-9, vntol 1e-4, gmin 1e-10, rshunt 1e12-1e8 (1e7 spared 8 of 11 points),
     pivtol up to 1e-3, pivrel, klu, bypass, gminsteps, noopiter, gear. (d) From nodesets, code steps
     through tdac_drv still fall back: D jumping rail to rail at 12 of 17 points, D ramped over two
-    DC points at 40 of 65. Cause: (b) lies in ngspice's DC continuation after a fallback; (a) in its
-    Newton iteration from the default start, where no circuit cause was found. No circuit change: no
-    size of the replica shows a fault, and changing its length would move the source margin of item
-    6. A DC sweep (~9 iterations a point where it converges, against ~130 a code for the stepped
-    transient) waits for this (item 21).
+    DC points at 40 of 65. (e) The other NMOS cascodes converge at every point of a sweep of a
+    source that drives nothing: the input stack with its 10 uA, a fixed leg (74 units), a trim leg
+    on and off, and a fixed leg into the PMOS diode (45 units), 0 of 11 each; the replica branch fed
+    from its real input stack, 11 of 11. Cause: (b) lies in ngspice's DC continuation after a
+    fallback; (a) in its Newton iteration from the default start, where no circuit cause was found.
+    No circuit change: no size of the replica shows a fault, and changing its length would move the
+    source margin of item 6. A DC sweep (~9 iterations a point where it converges, against ~130 a
+    code for the stepped transient) waits for this (item 21).
 21. **The sweep through the bit drivers needs 100 ns a code.** Seen (tt, no mismatch, against a
     sweep of 100 ns a code): 50 ns a code read codes 160-255 up to 1.1 mV off (DNL 0.27 LSB where
     the 100 ns sweep gives 0.001 LSB); a Gray-code order, one bit changing a step, with 20 ns holds

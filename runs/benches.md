@@ -1,19 +1,87 @@
-# Bench times
+# Bench times, memory and CI's core-minutes
 
-Each bench timed once with `signoff sim CONFIG BENCH --corner C --samples 0` while building, on
-this machine (8 cores; one ngspice thread a run), schematic netlists, 2026-12-21. The configuration
-was a working copy with the same cells and benches as signoff/tdac.toml. Budgets from the
-architecture (R7).
+## How measured
 
-| Bench | Corner | Wall time | Budget | Note |
-|---|---|---|---|---|
-| sweep | tt | 2 min 42 s a die | 60 s a die | over budget: one stepped transient of 256 codes, 100 ns each (doc/failures.md, 14-15); 90 dies in CI |
-| fs | tt, five points (3 supplies at 27 C, -40 C, 85 C) | 35 s for the five, run side by side (~32 s each) | 60 s a point | |
-| settle | ss_cold | 48 s | 2 min | |
-| droop | ff_hot | 53 s | 2 min | |
-| whole | tt | 5 min 2 s | 5 min a corner | at its budget: the replay's 2.5 us of pad settling and 20 updates with the logic as transistors |
-| trim | tt | 39 s | none set | 16 operating points |
-| ctrl_smoke | tt | ~40 s | none set | timed by the logic's first cut |
-| sh_ron, sh_leak, sh_pedestal, mux_ron | their corners | a few seconds each | none set | |
+Each bench once, `/usr/bin/time -v signoff sim signoff/tdac.toml BENCH --corner C --samples 0`
+(`-j 1`, and for fs `--at vdd=1.8 --at temp=27`: one run), schematic netlists, 2026-12-22, with
+the sweep through tdac_drv and the saves of benches/session.py.
+- Wall time and CPU time (GNU time's "User time"; one ngspice thread a run, so CPU is about wall).
+- Peak memory: GNU time's "Maximum resident set size", the largest single process of the run,
+  which is the ngspice run (signoff's own Python is a few tens of MB).
+- The machine was shared with three other workers (load average 2.5-6.3 on 8 cores): times are
+  1.5-3 times those recorded on the quieter machine of 2026-12-21 (last table), so the CI figures
+  below are upper estimates.
+
+Memory floor: any run with the whole core holds ~670 MB whatever it saves: a batch `op` of the
+same circuit peaks at 670 MB (ngspice's copy of the kit's model subcircuits for ~1,300 devices).
+Saving only the figures' vectors took the sweep from 798 MB to 673 MB.
+
+## Each bench
+
+| Bench | Corner | Wall | CPU | Peak memory | Saved in transients | Note |
+|---|---|---|---|---|---|---|
+| sweep | tt | 5 min 38 s, 5 min 48 s | 338 s, 348 s | 673 MB | v(xcore.iout), v(xcore.vbp), v(xcore.vbc), v(iref) | 256 codes at 100 ns, KLU, 4 check operating points; 4 min 57 s / 798 MB for the previous bench beside it |
+| fs | tt, 27 C, 1.80 V | 43 s | 42 s | 673 MB | v(vhold), v(iref) | KLU; 56 s with the default solver, same figures |
+| settle | ss_cold | 1 min 15 s | 71 s | 674 MB | v(vhold), v(iref) | KLU; 87 s with the default solver, same figures |
+| droop | ff_hot | 53 s | 52 s | 672 MB | v(vhold), v(iref) | KLU; 79 s with the default solver, same figures |
+| whole | tt | 3 min 54 s | 233 s | 948 MB | v(vhold), i(vsup), v(xcore.iout), MSB unit x and c, v(iref); tester read: v(atest) | KLU; 514 s with the default solver under heavier load, same figures; logic as kit-cell transistors |
+| trim | tt | 1 min 56 s | 115 s | 688 MB | (operating points only) | 16 operating points |
+| bias | tt | 13 s | 12 s | 595 MB | (one operating point) | no row |
+| ctrl_smoke | tt | 1 min 33 s | 90 s | 343 MB | deck: all (no .save yet) | |
+| sh_pedestal | tt | 26 s | 26 s | 110 MB | deck: all (no .save yet) | |
+| sh_ron, sh_leak, mux_ron | ss_cold, ff_hot, ss_cold | 2-3 s | 2.5 s | 104 MB | AC and operating points | |
+
+The decks ctrl_smoke and sh_pedestal are transients that keep every vector; their memory is small
+(343 and 110 MB), and a `.save` line in each would finish finding H for them.
+
+## CI's core-minutes (estimate)
+
+Runs of a bench = corners x `at` points x samples of the rows that use it (signoff/tdac.toml and the
+locked tdac.limits.toml); a fault reruns its row. CPU times from the table above (upper estimates).
+
+| Bench | Runs | Why | Core-min |
+|---|---|---|---|
+| sweep | 91 | dnl, dnl_stretch, inl: 3 corners x 30 samples; sweep_static: tt | 520 |
+| fs | 15 | fs_err: 3 corners x 3 supplies; fs_drift: 3 corners x 2 temperatures | 11 |
+| whole | 3 | power, main_typ (tt); main_corners (3 corners) | 12 |
+| settle | 1 | ss_cold | 1.2 |
+| droop | 2 | ff_hot, and the fault dead_pmos_half reruns it | 1.7 |
+| trim | 1 | four project rows at tt | 1.9 |
+| ctrl_smoke | 3 | no corners named | 4.5 |
+| mux_ron | 3 | mux_cin has no corners named | 0.1 |
+| sh_ron, sh_leak, sh_pedestal | 1 each | | 0.5 |
+| **this configuration** | | | **~550** |
+| IREF scan row (another branch) | ~60 | fs-like points at tt | ~42 |
+| trim rows with samples (another branch) | ~10 | mismatch samples at tt | ~19 |
+| array configuration (another branch) | 3 + checks | array_sweep on the extracted array at 3 corners (at least the schematic sweep's 5.6 min each), DRC, LVS, extraction | ~20-30 |
+| **all** | | | **~630-640** |
+
+Against CI's limits (<= 150 core-minutes; <= 30 min on 8 cores) this fails by a factor of four,
+and the sweep is 80% of it: 91 runs of ~5.6 min are ~64 min of wall time on 8 cores by
+themselves. What it would take:
+- The sweep: <= ~0.5 min a die (~45 core-minutes). A stepped transient cannot get there: 256 codes
+  need ~130 Newton iterations a code (~35 timepoints; holds under 100 ns read wrong levels,
+  doc/failures.md 21) at ~7 ms an iteration. A DC sweep would need ~9 iterations a code (~16 s for 256 codes) a
+  die, but ngspice falls into gmin stepping at its points (doc/failures.md 20): that is the open
+  item that decides CI.
+- After the sweep, the IREF scan (~42) and the trim samples (~19) lead, then whole (~12). The scan's
+  points need only the tester's reading and the held level at code 255: operating points and one
+  short transient each (fs takes 42 s for three updates) or half as many points would halve it. trim
+  is 16 operating points, each ~7 s of gmin stepping (doc/failures.md 20), so the same open item
+  decides it. whole already runs its transients with KLU (benches/tdac_bench.py); its replay's 2.5
+  us of pad settling and 20 updates with the logic as transistors are its bulk.
+
+## Earlier record (2026-12-21, quieter machine, previous benches)
+
+| Bench | Corner | Wall time |
+|---|---|---|
+| sweep | tt | 2 min 42 s a die |
+| fs | tt, five points side by side | 35 s for the five (~32 s each) |
+| settle | ss_cold | 48 s |
+| droop | ff_hot | 53 s |
+| whole | tt | 5 min 2 s |
+| trim | tt | 39 s |
+| ctrl_smoke | tt | ~40 s |
+| sh_ron, sh_leak, sh_pedestal, mux_ron | their corners | a few seconds each |
 
 CI's total: runs/ci.md.
