@@ -61,9 +61,9 @@ and the sweep is 80% of it: 91 runs of ~5.6 min are ~64 min of wall time on 8 co
 themselves. What it would take:
 - The sweep: <= ~0.5 min a die (~45 core-minutes). A stepped transient cannot get there: 256 codes
   need ~130 Newton iterations a code (~35 timepoints; holds under 100 ns read wrong levels,
-  doc/failures.md 21) at ~7 ms an iteration. A DC sweep would need ~9 iterations a code (~16 s for 256 codes) a
-  die, but ngspice falls into gmin stepping at its points (doc/failures.md 20): that is the open
-  item that decides CI.
+  doc/failures.md 21) at ~7 ms an iteration. A DC sweep would need ~9 iterations a code (~16 s
+  for 256 codes), but ngspice falls into gmin stepping at its points (doc/failures.md 20): that
+  is the open item that decides CI.
 - After the sweep, the IREF scan (~42) and the trim samples (~19) lead, then whole (~12). The scan's
   points need only the tester's reading and the held level at code 255: operating points and one
   short transient each (fs takes 42 s for three updates) or half as many points would halve it. trim
