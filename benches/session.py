@@ -31,6 +31,11 @@ set ngbehavior=hsa
 # ngspice's own words for a failed command or analysis.
 FATAL = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence|"
                    r"not available|no such vector|unknown|can't find|cannot|failed", re.I)
+# ngspice's notes while it looks for an operating point: when gmin stepping fails, source
+# stepping follows, and a solution it finds is a converged operating point. Source stepping
+# failing stays fatal: what would follow is the transient operating point, which can leave latches
+# metastable (and whose own failure prints an error anyway).
+FALLBACK = re.compile(r"^\s*Warning: (dynamic|true) gmin stepping failed\s*$", re.I)
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -98,7 +103,7 @@ class Session:
                 break
             if PROMPT.match(got):
                 continue  # the echo of a command, not its output
-            if FATAL.search(text):
+            if FATAL.search(text) and not FALLBACK.match(text):
                 self.log.flush()
                 raise SpiceError(f"ngspice: '{text.strip()}' after '{line}'; see {self.log.name}")
             out.append(text)
