@@ -65,7 +65,7 @@ class Session:
             for path in includes:  # levels above the listed cells, such as tdac_core
                 if not os.path.isfile(path):
                     raise SpiceError(f"missing {path}")
-                f.write(f".include {path}\n")
+                f.write(f".include {os.path.abspath(path)}\n")  # ngspice runs in SIGNOFF_DIR
             f.write(f"{circuit}\n.end\n")
         self.log = open(os.path.join(self.dir, "session.log"), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.dir, text=True,
