@@ -121,11 +121,16 @@ said), its cause, and the fix. Newest last.
     DC points at 40 of 65. (e) The other NMOS cascodes converge at every point of a sweep of a
     source that drives nothing: the input stack with its 10 uA, a fixed leg (74 units), a trim leg
     on and off, and a fixed leg into the PMOS diode (45 units), 0 of 11 each; the replica branch fed
-    from its real input stack, 11 of 11. Cause: (b) lies in ngspice's DC continuation after a
-    fallback; (a) in its Newton iteration from the default start, where no circuit cause was found.
-    No circuit change: no size of the replica shows a fault, and changing its length would move the
-    source margin of item 6. A DC sweep (~9 iterations a point where it converges, against ~130 a
-    code for the stepped transient) waits for this (item 21).
+    from its real input stack, 11 of 11. (f) Replica diodes of the same W/L (0.205), with the real
+    input stack, sweep of a source that drives nothing, at tt, ss_cold and ff_hot: 0.42/2.05 (the
+    design) and 0.84/4.1 fall back at every point at tt and ss_cold and at none at ff_hot; two
+    0.42/4.1 in parallel the same; 2/9.76 at tt only; 1/4.88 at none of the three (V(VBC) 20 mV
+    lower than the design's at tt). With no trend in size, no size was taken from this. Cause: (b)
+    lies in ngspice's DC continuation after a fallback; (a) in its Newton iteration from the default
+    start, where no circuit cause was found. No circuit change: no size of the replica shows a
+    fault, and changing its length would move the source margin of item 6. A DC sweep (~9 iterations
+    a point where it converges, against ~130 a code for the stepped transient) waits for this (item
+    21).
 21. **The sweep through the bit drivers needs 100 ns a code.** Seen (tt, no mismatch, against a
     sweep of 100 ns a code): 50 ns a code read codes 160-255 up to 1.1 mV off (DNL 0.27 LSB where
     the 100 ns sweep gives 0.001 LSB); a Gray-code order, one bit changing a step, with 20 ns holds
