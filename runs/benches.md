@@ -21,6 +21,7 @@ Saving only the figures' vectors took the sweep from 798 MB to 673 MB.
 | Bench | Corner | Wall | CPU | Peak memory | Saved in transients | Note |
 |---|---|---|---|---|---|---|
 | sweep | tt | 5 min 38 s, 5 min 48 s | 338 s, 348 s | 673 MB | v(xcore.iout), v(xcore.vbp), v(xcore.vbc), v(iref) | 256 codes at 100 ns, KLU, 4 check operating points; 4 min 57 s / 798 MB for the previous bench beside it |
+| sweep | ss_cold, ff_hot, 2 mismatch dies each | 4 min 36 s - 5 min 26 s a die (deck written to last reading) | | | as at tt | DNL 0.115, 0.177 LSB and INL 0.098, 0.183 LSB (ss_cold); DNL 0.083, 0.128 and INL 0.075, 0.128 (ff_hot) |
 | fs | tt, 27 C, 1.80 V | 43 s | 42 s | 673 MB | v(vhold), v(iref) | KLU; 56 s with the default solver, same figures |
 | settle | ss_cold | 1 min 15 s | 71 s | 674 MB | v(vhold), v(iref) | KLU; 87 s with the default solver, same figures |
 | droop | ff_hot | 53 s | 52 s | 672 MB | v(vhold), v(iref) | KLU; 79 s with the default solver, same figures |
