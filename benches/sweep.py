@@ -26,9 +26,7 @@ points (doc/failures.md, "Sweep, convergence and CI time").
 main(includes=()): includes are extra SPICE files that the session reads after $SIGNOFF_NETLIST,
 such as the other blocks' schematics when the netlist holds the drawn array alone.
 """
-import os
-
-from tdac_bench import PINS, report, run, set_override, start, SpiceError
+from tdac_bench import env, PINS, report, run, set_override, start, SpiceError
 from tools.measure import dnl_inl, samples_at
 
 HOLD = 100e-9             # time at each code (s)
@@ -57,7 +55,7 @@ def read_times():
 
 
 def main(includes=()):
-    at_tt = os.environ.get("SIGNOFF_CORNER") == "tt"
+    at_tt = env("SIGNOFF_CORNER") == "tt"  # the row sweep_static is at tt only
     s, vdd, temp, k, v8 = start("sweep", waves=waves(), includes=includes, options=OPTIONS)
     try:
         ops = {}
