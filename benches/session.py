@@ -31,6 +31,11 @@ set ngbehavior=hsa
 # ngspice's own words for a failed command or analysis.
 FATAL = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence|"
                    r"not available|no such vector|unknown|can't find|cannot|failed", re.I)
+# ngspice's notes while it looks for an operating point: when gmin stepping fails, source
+# stepping follows, and a solution it finds is a converged operating point. Source stepping
+# failing stays fatal: what would follow is the transient operating point, which can leave latches
+# metastable (and whose own failure prints an error anyway).
+FALLBACK = re.compile(r"^\s*Warning: (dynamic|true) gmin stepping failed\s*$", re.I)
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -60,7 +65,7 @@ class Session:
             for path in includes:  # levels above the listed cells, such as tdac_core
                 if not os.path.isfile(path):
                     raise SpiceError(f"missing {path}")
-                f.write(f".include {path}\n")
+                f.write(f".include {os.path.abspath(path)}\n")  # ngspice runs in SIGNOFF_DIR
             f.write(f"{circuit}\n.end\n")
         self.log = open(os.path.join(self.dir, "session.log"), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.dir, text=True,
@@ -98,7 +103,7 @@ class Session:
                 break
             if PROMPT.match(got):
                 continue  # the echo of a command, not its output
-            if FATAL.search(text):
+            if FATAL.search(text) and not FALLBACK.match(text):
                 self.log.flush()
                 raise SpiceError(f"ngspice: '{text.strip()}' after '{line}'; see {self.log.name}")
             out.append(text)
@@ -114,6 +119,18 @@ class Session:
             if m:
                 return float(m.group(1))
         raise SpiceError(f"no value printed for '{expr}': {out}")
+
+    def save(self, names):
+        """Keep only these vectors in the next analyses (ngspice's `save`; without it a transient
+        keeps every node of the circuit, ~4,400 vectors here). `unsave` goes back to all."""
+        if not names:
+            raise SpiceError("save: no vectors named")
+        self.cmd("delete all")
+        self.cmd("save " + " ".join(names))
+
+    def unsave(self):
+        """Every vector again (an operating point is one row, so this costs nothing there)."""
+        self.cmd("delete all")
 
     def temp(self, celsius):
         self.cmd(f"option temp={celsius}")
