@@ -89,3 +89,58 @@ Second review of the plan
      - a 50 kOhm mux is too slow for a 500 kHz TCLK
      - mux budget set to R_on <= 5 kOhm (project row mux_ron)
      - held for the plan; fixed: 2.78 kOhm at 0.85 V, ss_cold (schematic, sim)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 40 35
+
+   * - #
+     - Finding
+     - Run or test
+     - Result
+   * - A
+     - CI near its time; would not finish on 2 cores once the array is extracted
+     - @A_RUN@
+     - @A_RESULT@
+   * - B
+     - full scale checked at three load values only
+     - project row fs_iref_scan: IREF 0.85-1.15 x 10 uA in 63 steps of 0.489% (a fifth of a trim
+       step is 0.5%), each point replayed and trimmed as the tester trims, held level from a 5 MHz
+       transient (benches/fs_scan.py, tt, three parts side by side); tools/trim.py takes the
+       ATEST-to-held offset from tools/atest_offset.toml, written by ``make atest-offset`` from
+       bench atest_offset (tt, trim 8), and row atest_offset_record holds a fresh run to it
+       within 50 uV
+     - @B_RESULT@
+   * - C
+     - trim steps never see mismatch
+     - NMOS input, fixed legs and trim legs built of separate unit instances (spice/tdac_ref.sp);
+       rows trim_span_low, trim_span_high, trim_step and trim_prediction on 10 fixed-seed dies at
+       tt (bench trim)
+     - @C_RESULT@
+   * - D
+     - settling has 12% margin on the schematic
+     - settle at ss_cold taken apart (runs/settle.md: ten attempts, exploratory decks beside the
+       bench); C_H 15 x 15 um; the cascode replica rebuilt so the sources' margin is flat over
+       temperature (doc/failures.md, settling notes); settle on the extracted array at ss_cold
+     - @D_RESULT@
+   * - E
+     - no operating point converges without gmin stepping
+     - @E_RUN@
+     - @E_RESULT@
+   * - F
+     - review table not where the specification puts it
+     - this file, doc/design_review.rst; doc/ is the one documentation folder (failures note
+       included)
+     - done
+   * - G
+     - ``make crossings`` named but has no target
+     - ``make crossings`` runs crossings/tdac_crossings.toml (six crossings, its own corners,
+       outside signoff/ so CI does not run it); results in runs/crossings.md
+     - @G_RESULT@
+   * - H
+     - every transient keeps every vector in memory
+     - @H_RUN@
+     - @H_RESULT@
