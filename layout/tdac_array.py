@@ -31,9 +31,7 @@ import klayout.db as db
 CELL = "tdac_array"
 N = 16                       # unit positions a side
 PX, H = 4.9, 16.27           # unit pitch across a row; unit height, switch side to VDD side
-PITCH_LINE = 0.44            # gate lines in the channel: metal 2, 0.28 wide
-W_LINE = 0.28
-TAP_DEPTH = 1.50             # n-tap strip in the channel, between the SW1 and SWB1 lines
+W_LINE = 0.28                # metal-2 lines
 
 # GDS layer/datatype of sky130 (libs.tech/klayout/tech/sky130A.lyp)
 L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
@@ -42,26 +40,22 @@ L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 
          m2lbl=(69, 5), m3lbl=(70, 5), lilbl=(67, 5), bound=(235, 4))
 
 BITS = [f"SW{k}" for k in range(8)] + [f"SWB{k}" for k in range(8)]
-# Channel lines, top (upper row) to bottom: bits 0-3, the dump, IOUT, bits 4-7. IOUT has
-# 0.5 um to each neighbour (less coupling, less capacitance on the DAC node).
-ORDER = [n for k in range(4) for n in (f"SW{k}", f"SWB{k}")] + ["VSS", "IOUT"] + \
-        [n for k in range(4, 8) for n in (f"SW{k}", f"SWB{k}")]
+# The channel holds IOUT (nearest the upper row) and an n-tap strip alone: depth of each centre
+# below the upper row's switch side. Its height sets the length of every IOUT stub.
+CHAN = {"IOUT": 0.45, "tap": 1.30}
+HC = 1.8                     # channel height
+# The dump and the gate lines run along each row over the source MS (metal 2 over the VBP
+# poly, SWk beside SWBk, so that their opposite edges cancel on VBP): y of each centre in the
+# unit's frame.
+GATE_Y = {n: 4.0 + 0.44 * i for i, n in
+          enumerate(["VSS"] + [m for k in range(8) for m in (f"SW{k}", f"SWB{k}")])}
 # Switch-side taps of a unit: x of the metal-1 stub (unit's own frame) for each of its nets.
 TRACK = {"IOUT": 0.385, "SW": 0.965, "SWB": 1.605, "VSS": 2.185}
-
-
-def line_y():
-    """Depth of each channel line's centre below the upper row's switch side."""
-    y, out = 0.40, {}
-    for n in ORDER:
-        if n == "IOUT":
-            y += 0.26
-        out[n] = y
-        y += PITCH_LINE + (0.26 if n == "IOUT" else 0)
-    return out, y + 0.10
-
-
-LINE_Y, HC = line_y()        # HC: channel height
+# The MSB unit whose source drain (x) and common node (c) carry labels, so that the extracted
+# netlist names them as the schematic does (the benches' bias probes, design review R2 and R3):
+# column 2, row 1 of the array with its ring, and one unit of bit 7 in the schematic.
+PROBE = (2, 1)
+MSB = "xb7/xa/xa/xa/xa/xa/xa/xa"
 
 
 def bayer(n):
@@ -118,11 +112,11 @@ def draw_unit(d, dummy):
     b("li", 0.67, 15.48, 4.63, 15.81)
     for x in (2.5, 4.0):                                 # source to the tap strip
         b("li", x, 15.48, x + 0.17, H)
-    # VBP: poly contact left of the diffusion, li, mcon, metal-1 rail
-    b("licon", 0.245, 9.365, 0.415, 9.535)
-    b("npc", 0.145, 9.265, 0.515, 9.635)
-    b("li", 0.245, 9.275, 0.415, 9.625)
-    b("m1", 0, 9.3, PX, 9.6)
+    # VBP: poly contact left of the diffusion at the top of the gate, li, mcon, metal-1 rail
+    b("licon", 0.245, 15.2, 0.415, 15.37)
+    b("npc", 0.145, 15.1, 0.515, 15.47)
+    b("li", 0.245, 15.12, 0.415, 15.45)
+    b("m1", 0, 15.135, PX, 15.435)
     # VDD: n-tap strip shared with the neighbouring row, li and metal-1 rail
     b("tap", 0, H - 0.205, PX, H + 0.205)
     b("nsdm", 0, H - 0.33, PX, H + 0.33)
@@ -143,7 +137,7 @@ def draw_unit(d, dummy):
     b("licon", 3.5, 1.965, 3.67, 2.135)
     b("npc", 3.4, 1.865, 3.77, 2.235)
     b("li", 3.5, 1.875, 3.67, 2.225)
-    b("m1", 0, 1.9, PX, 2.2)
+    b("m2", 0, 1.9, PX, 2.2)                             # VBC rail, under the gate stubs' metal 1
     # switches MO (SW, drain IOUT) and MD (SWB, drain VSS), lvt 0.42/0.35, channel along x:
     # [IOUT 0.5-0.79] [SW gate] [c 1.14-1.43] [SWB gate] [VSS 1.78-2.07], y 0.55-0.97
     b("diff", 0.5, 0.55, 2.07, 0.97)
@@ -165,11 +159,13 @@ def draw_unit(d, dummy):
         b("li", 1.2, 0.05, 1.37, 15.81)
         b("li", 0.30, 0.675, 2.27, 0.925)
         b("li", 0.88, 0.05, 1.69, 0.39)
-        b("li", 0.245, 9.275, 1.37, 9.625)
+        b("li", 0.245, 15.12, 1.37, 15.81)
         b("li", 1.2, 1.875, 3.67, 2.225)
     else:
-        b("mcon", 0.245, 9.365, 0.415, 9.535)
+        b("mcon", 0.245, 15.2, 0.415, 15.37)
         b("mcon", 3.5, 1.965, 3.67, 2.135)
+        b("m1", 3.455, 1.86, 3.715, 2.24)
+        d.sq("via", 3.585, 2.05, 0.15)
         for t in TRACK.values():                         # mcon on each tap, metal-1 stub start
             b("mcon", t - 0.085, 0.14, t + 0.085, 0.31)
 
@@ -200,7 +196,7 @@ def build():
             chan_top.append(y)
     top_y = y
 
-    taps = {}                                   # (channel, net) -> [x of each stub]
+    taps = {}                    # ("chan", channel, net) or ("row", row, net) -> [(x, y)]
     for r, (y0, turned) in enumerate(rows):
         for c in range(n):
             bit = place[c - 1, r - 1] if 1 <= r <= N and 1 <= c <= N else None
@@ -210,49 +206,73 @@ def build():
             top.insert(db.DCellInstArray(unit[bit is None].cell_index(), t))
             if bit is None:
                 continue
+            if (c, r) == PROBE:          # one MSB unit's inner nodes, named as in the schematic
+                for node, (u, v) in (("x", (1.285, 2.735)), ("c", (1.285, 1.2))):
+                    p = t.trans(db.DPoint(u, v))
+                    d.text("lilbl", f"{MSB}/{node}", p.x, p.y)
             ch = (r - 1) // 2
             for net, tx in TRACK.items():
                 name = {"SW": f"SW{bit}", "SWB": f"SWB{bit}"}.get(net, net)
                 x = x0 + PX - tx if turned else x0 + tx
-                yl = chan_top[ch] - LINE_Y[name]
-                if turned:                      # stub up from the lower row's switch side
-                    b("m1", x - 0.13, y0 + H - 0.37, x + 0.13, yl + 0.16)
-                else:                           # stub down from the upper row's switch side
-                    b("m1", x - 0.13, yl - 0.16, x + 0.13, y0 + 0.37)
+                if name in CHAN:         # IOUT and the dump: a stub into the channel
+                    yl = chan_top[ch] - CHAN[name]
+                    if turned:
+                        b("m1", x - 0.13, y0 + H - 0.37, x + 0.13, yl + 0.16)
+                    else:
+                        b("m1", x - 0.13, yl - 0.16, x + 0.13, y0 + 0.37)
+                    key = ("chan", ch, name)
+                else:                    # the dump or a gate: a stub up to its line over MS
+                    if turned:
+                        yl = y0 + H - GATE_Y[name]
+                        b("m1", x - 0.13, yl - 0.16, x + 0.13, y0 + H - 0.08)
+                    else:
+                        yl = y0 + GATE_Y[name]
+                        b("m1", x - 0.13, y0 + 0.08, x + 0.13, yl + 0.16)
+                    key = ("row", r, name)
                 d.sq("via", x, yl, 0.15)
-                taps.setdefault((ch, name), []).append(x)
+                taps.setdefault(key, []).append((x, yl))
 
-    # Left: a metal-3 trunk a net, IOUT nearest the array; the channel lines run out to them.
-    trunk = {name: -1.2 - 0.8 * i for i, name in enumerate(["IOUT", "VSS"] + BITS)}
+    # Left: a metal-3 trunk a net, IOUT nearest the array and 2 um from the rest (its
+    # capacitance); the metal-2 lines run out to them.
+    trunk = {name: -3.2 - 0.8 * i for i, name in enumerate(BITS + ["VSS"])}
+    trunk["IOUT"] = -1.2
     y_pin = -3.0
     for name, xt in trunk.items():
         ys = []
-        for ch, yt in enumerate(chan_top):
-            if (ch, name) not in taps:
+        for key, pts in taps.items():
+            if key[2] != name:
                 continue
-            yl = yt - LINE_Y[name]
-            b("m2", xt - 0.185, yl - W_LINE / 2, max(taps[ch, name]) + 0.2, yl + W_LINE / 2)
+            yl = pts[0][1]
+            b("m2", xt - 0.185, yl - W_LINE / 2, max(x for x, _ in pts) + 0.2, yl + W_LINE / 2)
             d.sq("via2", xt, yl, 0.2)
             ys.append(yl)
-        b("m3", xt - 0.2, y_pin - 0.3, xt + 0.2, max(ys) + 0.3)
-        d.text("m3lbl", name, xt, y_pin)
+        if name == "IOUT":       # IOUT's pin at its lowest line: no trunk below it
+            b("m3", xt - 0.2, min(ys) - 0.3, xt + 0.2, max(ys) + 0.3)
+            d.text("m3lbl", name, xt, min(ys))
+        else:
+            b("m3", xt - 0.2, y_pin - 0.3, xt + 0.2, max(ys) + 0.3)
+            d.text("m3lbl", name, xt, y_pin)
 
-    # Right: metal-2 collectors of VBC, VBP and VDD; each row's metal-1 rails run out to them.
+    # Right: metal-2 collectors of VBC, VBP and VDD; each row's rails run out to them (VBC's on
+    # metal 2, VBP's and VDD's on metal 1).
     coll = {"VBC": width + 1.0, "VBP": width + 1.8, "VDD": width + 2.6}
     for r, (y0, turned) in enumerate(rows):
-        for name, (ya, yb) in (("VBC", (1.85, 2.15)), ("VBP", (9.25, 9.55)),
+        for name, (ya, yb) in (("VBC", (1.9, 2.2)), ("VBP", (15.135, 15.435)),
                                ("VDD", (H - 0.2, H + 0.2))):
             y1, y2 = (y0 + H - yb, y0 + H - ya) if turned else (y0 + ya, y0 + yb)
             xc = coll[name]
-            b("m1", width, y1, xc + 0.25, y2)
-            d.sq("via", xc, (y1 + y2) / 2, 0.15)
+            if name == "VBC":
+                b("m2", width, y1, xc, y2)
+            else:
+                b("m1", width, y1, xc + 0.25, y2)
+                d.sq("via", xc, (y1 + y2) / 2, 0.15)
     for name, xc in coll.items():
         b("m2", xc - 0.15, y_pin - 0.3, xc + 0.15, top_y + 0.6)
         d.text("m2lbl", name, xc, y_pin)
 
     # More n-taps, so that no p-diffusion is 15 um or more from one (LU.3): a strip in each
-    # channel under the bit-1 lines, and one outside each ring row; li, then metal 1 at the right.
-    ntaps = [yt - TAP_DEPTH for yt in chan_top] + [-0.405, top_y + 0.405]
+    # channel below the IOUT line, and one outside each ring row; li, then metal 1 at the right.
+    ntaps = [yt - CHAN["tap"] for yt in chan_top] + [-0.405, top_y + 0.405]
     for yt in ntaps:
         b("tap", 0, yt - 0.205, width, yt + 0.205)
         b("li", 0, yt - 0.165, width + 0.17, yt + 0.165)
@@ -263,8 +283,8 @@ def build():
         d.sq("via", coll["VDD"], yt, 0.15)
     b("nsdm", 0 - 0.125, -0.735, width + 0.125, 0)
     b("nsdm", 0 - 0.125, top_y, width + 0.125, top_y + 0.735)
-    for yt in ntaps[:-2]:
-        b("nsdm", -0.125, yt - 0.33, width + 0.125, yt + 0.33)
+    for yt in ntaps[:-2]:                       # to the lower row's psdm, which it abuts
+        b("nsdm", -0.125, yt - (HC - CHAN["tap"]), width + 0.125, yt + 0.33)
 
     # Substrate tie: a p-tap strip below the n-well, to the VSS trunk.
     yt = -1.605
@@ -282,7 +302,7 @@ def build():
     d.sq("via2", xv, yt, 0.2)
 
     b("nwell", -0.5, -0.9, width + 0.5, top_y + 0.9)
-    b("bound", trunk[BITS[-1]] - 0.5, y_pin - 0.5, coll["VDD"] + 0.5, top_y + 1.0)
+    b("bound", trunk["VSS"] - 0.5, y_pin - 0.5, coll["VDD"] + 0.5, top_y + 1.0)
     return ly, top
 
 
