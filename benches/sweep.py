@@ -21,10 +21,13 @@ same tables was tried first: ngspice fell into gmin stepping at a third of its p
 took 5-11 minutes; doc/failures.md.)
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
-from tdac_bench import COMPARATOR_AND_PAD, corner, replay, report, run, Session, SpiceError
+from tdac_bench import COMPARATOR_AND_PAD, corner, env, replay, report, run, Session, SpiceError
 from tools.measure import dnl_inl, samples_at
 
 MSB = "xarr.xb7.xa.xa.xa.xa.xa.xa.xa"   # one unit of bit 7
+# The same unit in the extracted array: a flat netlist whose devices are renumbered; its nodes x
+# and c carry these names from their labels in layout/tdac_array.py.
+MSB_FLAT = "xb7_xa_xa_xa_xa_xa_xa_xa"
 HOLD = 100e-9                            # time at each code (s)
 RAMP = 1e-9                              # code source's move between codes (s)
 CHECK = (0, 127, 128, 255)               # codes also solved as operating points
@@ -87,9 +90,30 @@ def run_state(s, vdd):
     s.alter_dc("vmuxen", 0)    # mux off: normal mode
 
 
-def main():
+def msb_op(s, flat):
+    """R2's operating point of one MSB unit at code 255. On the schematic: the source's and the
+    cascode's Vds - Vdsat and the common node over IOUT. On the extracted array there are no
+    device names to read Vdsat from, so the bench prints the source's and the cascode's Vsd."""
+    if flat:
+        x, c = f"xarr.{MSB_FLAT}_x", f"xarr.{MSB_FLAT}_c"
+        return {"msb_src_vsd_v": s.value(f"v(vdd)-v({x})"),
+                "msb_cas_vsd_v": s.value(f"v({x})-v({c})"),
+                "msb_common_over_out_v": s.value(f"v({c})-v(iout)")}
+    return {
+        "msb_src_margin_v": s.value(
+            f"v(vdd)-v({MSB}.x)-@m.{MSB}.xms.msky130_fd_pr__pfet_01v8[vdsat]"),
+        "msb_cas_margin_v": s.value(
+            f"v({MSB}.x)-v({MSB}.c)-@m.{MSB}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"),
+        "msb_common_over_out_v": s.value(f"v({MSB}.c)-v(iout)")}
+
+
+def main(includes=()):
+    """includes: SPICE files that the session reads after $SIGNOFF_NETLIST (the other blocks'
+    schematics, where the configuration lists the array alone)."""
     vdd, temp = corner()
-    s = Session("sweep", circuit(vdd))
+    with open(env("SIGNOFF_NETLIST")) as f:
+        flat = f"{MSB_FLAT}_x" in f.read()
+    s = Session("sweep", circuit(vdd), includes=includes)
     try:
         k, v8 = replay(s, vdd, temp, tester_state, run_state)
         s.alter_dc("vcode", 255)
@@ -98,11 +122,7 @@ def main():
             "v_iout_255": s.value("v(iout)"),
             "v_vbp": s.value("v(vbp)"),
             "v_vbc": s.value("v(vbc)"),
-            "msb_src_margin_v": s.value(
-                f"v(vdd)-v({MSB}.x)-@m.{MSB}.xms.msky130_fd_pr__pfet_01v8[vdsat]"),
-            "msb_cas_margin_v": s.value(
-                f"v({MSB}.x)-v({MSB}.c)-@m.{MSB}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"),
-            "msb_common_over_out_v": s.value(f"v({MSB}.c)-v(iout)"),
+            **msb_op(s, flat),
             "v_iref": s.value("v(iref)"),
         }
         ops = {}

@@ -214,7 +214,7 @@ def build():
             for net, tx in TRACK.items():
                 name = {"SW": f"SW{bit}", "SWB": f"SWB{bit}"}.get(net, net)
                 x = x0 + PX - tx if turned else x0 + tx
-                if name in CHAN:         # IOUT and the dump: a stub into the channel
+                if name in CHAN:         # IOUT: a stub into the channel
                     yl = chan_top[ch] - CHAN[name]
                     if turned:
                         b("m1", x - 0.13, y0 + H - 0.37, x + 0.13, yl + 0.16)
