@@ -112,6 +112,10 @@ def draw_unit(d, dummy):
     b("li", 0.67, 15.48, 4.63, 15.81)
     for x in (2.5, 4.0):                                 # source to the tap strip
         b("li", x, 15.48, x + 0.17, H)
+    # li shield on VDD over the gate, under the dump and gate lines: without it a code step
+    # couples the lines' unequal capacitances to VBP (doc/failures.md)
+    b("li", 0.12, 3.2, 4.83, 14.93)
+    b("li", 0.585, 14.93, 4.63, 15.81)
     # VBP: poly contact left of the diffusion at the top of the gate, li, mcon, metal-1 rail
     b("licon", 0.245, 15.2, 0.415, 15.37)
     b("npc", 0.145, 15.1, 0.515, 15.47)
@@ -306,6 +310,19 @@ def build():
     return ly, top
 
 
+def picture(gds, png):
+    """A PNG of the drawn array in the kit's layer colours (for doc/)."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech",
+                                       "klayout", "tech", "sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.save_image(png, 420, 1200)
+
+
 def main(argv):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     ly, top = build()
@@ -313,6 +330,11 @@ def main(argv):
     os.makedirs(os.path.dirname(out), exist_ok=True)
     ly.write(out)
     print(f"wrote {out}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+    if argv[:1] == ["--png"] and len(argv) == 2:
+        picture(out, argv[1])
+        print(f"wrote {argv[1]}")
+    elif argv:
+        sys.exit("usage: tdac_array.py [--png FILE]")
 
 
 if __name__ == "__main__":

@@ -103,4 +103,32 @@ said), its cause, and the fix. Newest last.
 
 ## Drawn array (layout/tdac_array.py)
 
+20. **Dummy sources and cascodes kept by LVS.** The first drawing tied each dummy's source, drain
+    and switch nodes to VDD but left its gates on the row's shared VBP poly sheet and VBC poly
+    strip: lvs counted one pfet_01v8 and one pfet_01v8_lvt more in the layout than in the
+    schematic (the dummies merged in parallel, gate on VBP or VBC, source = drain = VDD). Cause:
+    signoff's lvs drops a dummy only when all its terminals are on one net. Fix: each unit has its
+    own poly (0.315 um from the next unit's), contacted to VBP and VBC in real units and tied to
+    VDD on li in dummies; the schematic did not change.
+21. **Contacts on the shared tap strip merged.** KLayout's ct.1_b found 1,620 mcons longer than
+    0.17 um. Cause: a turned row lays its contacts on the same VDD strip as the upright row above
+    it, and the pattern was not symmetric about the unit's centre, so the two rows' contacts
+    overlapped by 0.16 um. Fix: the strip's licons and mcons are placed symmetric about x = PX/2.
+22. **Latch-up spacing.** Magic's LU.3 found 1,296 places with p-diffusion 15 um or more from an
+    n-tap: the switch pair sat 15.3 um from the VDD tap strip at the other end of the unit. Fix:
+    an n-tap strip in each channel and one outside each ring row, tied to VDD at the right edge.
+23. **Poly contacts too near p-diffusion.** Magic's licon.9 + psdm.5a found 2,106 poly contacts
+    0.19-0.215 um from p-diffusion (rule 0.235 um; KLayout's deck does not check it). Fix: the unit
+    pitch went from 4.8 to 4.9 um so that the VBP contact clears the source by 0.235 um, and the
+    switch gates are contacted 0.24 um below their diffusion.
+24. **IOUT's wiring over budget.** The first arrangement ran every line (IOUT, the dump and the 16
+    gate lines) along a channel between two rows: the extraction gave IOUT 401 fF of wiring
+    (signoff extract), against 0.25 pF for IOUT with its devices. Cause: every unit reached IOUT
+    by a metal-1 stub of ~4.5 um through the channel, beside the gate stubs (140 fF to SW4-SW7),
+    and IOUT's trunk lay 0.4 um from the dump's (121 fF to VSS). Fix: the channel holds IOUT and
+    an n-tap strip alone (1.8 um high, stubs of 0.8 and 2.2 um); the dump and the gate lines run
+    over the sources, reached by stubs that go up; IOUT's trunk is 2 um from the others and ends
+    at its lowest line. Extracted wiring 160 fF; with the devices, 215 fF on IOUT with every
+    output switch off (AC at 1 MHz, tt, extracted netlist).
+
 ## Settling
