@@ -3,7 +3,8 @@
 Rows: dnl, dnl_stretch, inl (30 fixed-seed dies at each corner). Prints dnl_lsb and inl_lsb
 (endpoint, magnitudes), trim_code, v_iref, and the operating point at code 255 that design-review
 finding R2 asks for: v_iout_255, v_vbp, v_vbc, and for one MSB unit the source's and the cascode's
-Vds - Vdsat and the switch's common node over IOUT.
+Vds - Vdsat (on the extracted array, which has no device names, their Vsd) and the switch's
+common node over IOUT.
 
 The circuit is the array and its load as the static code sweep sees them: tdac_ref, tdac_array,
 tdac_load, tdac_sh with the comparator pair, tdac_mux with the pad and tester on ATEST. The replay
