@@ -4,12 +4,14 @@
 
 The unit (tdac_unit) is drawn once, tall and narrow: the pfet_01v8 source MS (4/12) at the top
 under the VDD tap strip, the lvt cascode MC (2/1) below it in the same diffusion, and the lvt
-switch pair MO/MD (0.42/0.35 each, sharing the common node c) at the bottom, facing a wiring
-channel. Rows come in pairs about a channel (the lower row turned 180 degrees), so the two rows
-share one IOUT, one dump (VSS) and one set of gate lines (SWk, SWBk on metal 2), and the unit's
-width, not its height, sets the length of IOUT. The MS gates of a row are one poly sheet and the
-MC gates one poly strip: VBP and VBC reach every unit on metal-1 rails that meet at the right.
-The gate lines, IOUT and VSS meet metal-3 trunks at the left, where the ports are labelled.
+switch pair MO/MD (0.42/0.35 each, sharing the common node c) at the bottom. Rows come in pairs
+about a channel (the lower row turned 180 degrees) that holds IOUT and an n-tap strip alone, so
+each IOUT stub is 0.8-2.2 um long and the unit's width, not its height, sets the length of IOUT
+(its budget: 0.25 pF with the switches' drains). The dump (VSS) and the gate lines (SWk beside
+SWBk) run along each row on metal 2 over the sources, over an li sheet on VDD that keeps them
+off the VBP poly, and are reached by metal-1 stubs that go up from the switches. VBP (metal 1),
+VBC (metal 2) and VDD (metal 1) rails meet collectors at the right; IOUT, the dump and the gate
+lines meet metal-3 trunks at the left. Ports are labelled at the trunks' and collectors' ends.
 
 Placement (16 x 16 positions, 255 units and one dummy): the array is four mirrored 8 x 8
 quadrants, so every bit of 4 or more units sits symmetric about both axes through the array
@@ -19,9 +21,9 @@ dealt out in the order of an 8 x 8 ordered-dither (Bayer) matrix, whose index ra
 [2^m, 2^(m+1)) are spread evenly over the quadrant: index 1 to bit 2, 2-3 to bit 3, ..., 32-63
 to bit 7. Index 0 is the central 2 x 2: bit 1 on one diagonal (centroid at the centre), bit 0
 and the spare dummy on the other (bit 0, one unit, is half a pitch off).
-A ring of dummy units surrounds the 16 x 16. A dummy is the unit with its source, cascode and
-switch nodes and its switch gates tied to VDD on li: every device has source = drain, which
-signoff's lvs drops as a shorted dummy, and draws no current.
+A ring of dummy units surrounds the 16 x 16. A dummy is the unit with every node and gate tied
+to VDD on li: its devices have all terminals on one net, which signoff's lvs drops as shorted
+dummies, and draw no current. So spice/tdac_array.sp needs no dummies.
 """
 import os
 import sys

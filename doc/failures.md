@@ -130,5 +130,13 @@ said), its cause, and the fix. Newest last.
     over the sources, reached by stubs that go up; IOUT's trunk is 2 um from the others and ends
     at its lowest line. Extracted wiring 160 fF; with the devices, 215 fF on IOUT with every
     output switch off (AC at 1 MHz, tt, extracted netlist).
+25. **The gate lines kicked VBP.** With the dump and gate lines on metal 2 straight over the
+    sources' poly, array_sweep at tt (extracted) read DNL 1.22 LSB, INL 1.20 LSB and
+    static_check_uv 4,723: after the major carry the level sat 4.7 mV low and was still rising
+    100 ns later. Cause: the lines coupled to the VBP poly with unequal capacitances (SW7 70 fF,
+    SWB7 104 fF in the extraction), so each code step left a net charge on VBP, which the
+    reference restores over ~1 us (items 5 and 6). Fix: an li sheet on VDD over each source's
+    gate, under the lines: SW7 2.1 fF and SWB7 3.9 fF to VBP; DNL 0.020 LSB and static_check_uv
+    84 (array_sweep, tt, extracted).
 
 ## Settling
