@@ -46,11 +46,21 @@ BITS = [f"SW{k}" for k in range(8)] + [f"SWB{k}" for k in range(8)]
 # below the upper row's switch side. Its height sets the length of every IOUT stub.
 CHAN = {"IOUT": 0.45, "tap": 1.30}
 HC = 1.8                     # channel height
-# The dump and the gate lines run along each row over the source MS (metal 2 over the VBP
-# poly, SWk beside SWBk, so that their opposite edges cancel on VBP): y of each centre in the
-# unit's frame.
+# The dump and the gate lines run along each row over the source MS (metal 2 over an li sheet
+# on VDD that covers the VBP poly): y of each centre in the unit's frame, SW0..SW7 then
+# SWB7..SWB0, so that SWk and SWBk lie symmetric about the middle.
 GATE_Y = {n: 4.0 + 0.44 * i for i, n in
-          enumerate(["VSS"] + [m for k in range(8) for m in (f"SW{k}", f"SWB{k}")])}
+          enumerate(["VSS"] + [f"SW{k}" for k in range(8)] + [f"SWB{k}" for k in range(7, -1, -1)]
+                    + ["guard"])}
+# Dump lines laid only as guards, in the unit's frame: one above the gate lines, so that SWk and
+# SWBk sit symmetric between two VSS lines (their coupling to VBP cancels); one over the switches,
+# between IOUT's channel and the VBC rail.
+GUARD_Y = (GATE_Y.pop("guard"), 1.2)
+# Turned rows swap the places of SWk and SWBk: each bit has half its units in turned rows, so
+# neither line is always the one nearer the VBP rail and poly contacts (extraction: without the
+# swap SWB7 had 1.1 fF more to VBP than SW7).
+GATE_Y_TURNED = {n: GATE_Y[n.replace("SWB", "SW") if "SWB" in n else n.replace("SW", "SWB")]
+                 for n in GATE_Y}
 # Switch-side taps of a unit: x of the metal-1 stub (unit's own frame) for each of its nets.
 TRACK = {"IOUT": 0.385, "SW": 0.965, "SWB": 1.605, "VSS": 2.185}
 # The MSB unit whose source drain (x) and common node (c) carry labels, so that the extracted
@@ -229,7 +239,7 @@ def build():
                     key = ("chan", ch, name)
                 else:                    # the dump or a gate: a stub up to its line over MS
                     if turned:
-                        yl = y0 + H - GATE_Y[name]
+                        yl = y0 + H - GATE_Y_TURNED[name]
                         b("m1", x - 0.13, yl - 0.16, x + 0.13, y0 + H - 0.08)
                     else:
                         yl = y0 + GATE_Y[name]
@@ -237,6 +247,12 @@ def build():
                     key = ("row", r, name)
                 d.sq("via", x, yl, 0.15)
                 taps.setdefault(key, []).append((x, yl))
+
+    for r, (y0, turned) in enumerate(rows):     # the guards, as long as the row's lines
+        xs = [x for key, pts in taps.items() if key[0] == "row" and key[1] == r for x, _ in pts]
+        for i, gy in enumerate(GUARD_Y):
+            if xs:
+                taps[f"guard{i}", r, "VSS"] = [(max(xs), y0 + H - gy if turned else y0 + gy)]
 
     # Left: a metal-3 trunk a net, IOUT nearest the array and 2 um from the rest (its
     # capacitance); the metal-2 lines run out to them.
