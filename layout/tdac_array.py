@@ -184,11 +184,6 @@ def draw_unit(d, dummy):
         d.sq("via", 3.585, 2.05, 0.15)
         for t in TRACK.values():                         # mcon on each tap, metal-1 stub start
             b("mcon", t - 0.085, 0.14, t + 0.085, 0.31)
-        # a VSS stub above IOUT's, to the guard line: the SW stub then has a static neighbour
-        # over the VBC poly as the SWB stub has the dump's (extraction: SW7 had 4.3 fF more to
-        # VBC than SWB7 without it)
-        b("m1", 0.255, 0.51, 0.515, 2.9)
-        d.sq("via", 0.385, 1.2, 0.15)
 
 
 def build():
@@ -257,8 +252,7 @@ def build():
         xs = [x for key, pts in taps.items() if key[0] == "row" and key[1] == r for x, _ in pts]
         for i, gy in enumerate(GUARD_Y):
             if xs:
-                taps[f"guard{i}", r, "VSS"] = [(max(xs) + 0.6 * i,   # past the last VSS stub
-                                                 y0 + H - gy if turned else y0 + gy)]
+                taps[f"guard{i}", r, "VSS"] = [(max(xs), y0 + H - gy if turned else y0 + gy)]
 
     # Left: a metal-3 trunk a net, IOUT nearest the array and 2 um from the rest (its
     # capacitance); the metal-2 lines run out to them.
