@@ -145,14 +145,15 @@ said), its cause, and the fix. Newest last.
     same cut. Runs with some of the extracted capacitors left out (the cell's `extracted` key in
     the working copy) found the causes: 29 fF from the VBC rail to IOUT's channel line (a
     full-scale step kicks VBC: 0.11 LSB), and SWk and SWBk unequally coupled to VBP (1.1 fF
-    apart for bit 7, the line nearer the VBP contacts taking more). Fix: a VSS guard line over the
+    apart for bit 7, the upper line of each pair taking more). Fix: a VSS guard line over the
     switches between IOUT's channel and the VBC rail (IOUT to VBC 4 fF), VSS lines on both sides
     of the gate lines, and turned rows swapping the heights of SWk and SWBk (SW7 2.25 fF, SWB7
     2.38 fF to VBP): 0.52 LSB. IOUT's wiring rose to 167 fF (222 fF with the devices, every
     output switch off; 922 fF with every switch on, the common nodes then hanging on IOUT,
-    against 750 fF for the schematic array). A VSS stub that also balanced the gate stubs' coupling to VBC
-    (SW7 15 fF against SWB7 11 fF) made it 0.56 LSB and was dropped: that imbalance offsets part
-    of the kick that the common nodes give VBC through the cascodes. Open: 0.52 LSB against 0.5.
+    against 750 fF for the schematic array). A VSS stub that also balanced the gate stubs'
+    coupling to VBC (SW7 15 fF against SWB7 11 fF) made it 0.56 LSB and was dropped: the
+    imbalance offsets part of some other kick on VBC, not traced further. Open: 0.52 LSB
+    against 0.5.
     Leaving out the gate lines' capacitors took 0.15 LSB off the first drawing's figure: they
     carry up to 0.64 pF (SW7, SWB7) where tdac_core estimated 0.28 pF, so tdac_drv's edges are
     slower than the schematic assumed.
