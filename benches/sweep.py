@@ -24,9 +24,14 @@ take ~7 Newton iterations a code against ~130 here, but ngspice falls into gmin 
 points (doc/failures.md, "Sweep, convergence and CI time").
 
 main(includes=()): includes are extra SPICE files that the session reads after $SIGNOFF_NETLIST,
-such as the other blocks' schematics when the netlist holds the drawn array alone.
+such as the other blocks' schematics when the netlist holds the drawn array alone. From the
+command line, each argument is such a file (a path from the project's root): signoff/tdac.toml
+runs the 30-die rows with the array's schematic this way (signoff/pending says why).
 """
-from tdac_bench import env, PINS, report, run, set_override, start, SpiceError
+import os
+import sys
+
+from tdac_bench import env, PINS, report, ROOT, run, set_override, start, SpiceError
 from tools.measure import dnl_inl, samples_at
 
 HOLD = 100e-9             # time at each code (s)
@@ -88,4 +93,4 @@ def main(includes=()):
 
 
 if __name__ == "__main__":
-    run(main, "sweep")
+    run(lambda: main(includes=[os.path.join(ROOT, p) for p in sys.argv[1:]]), "sweep")

@@ -188,6 +188,61 @@ said), its cause, and the fix. Newest last.
 
 ## Drawn array (layout/tdac_array.py)
 
+20. **Dummy sources and cascodes kept by LVS.** The first drawing tied each dummy's source, drain
+    and switch nodes to VDD but left its gates on the row's shared VBP poly sheet and VBC poly
+    strip: lvs counted one pfet_01v8 and one pfet_01v8_lvt more in the layout than in the
+    schematic (the dummies merged in parallel, gate on VBP or VBC, source = drain = VDD). Cause:
+    signoff's lvs drops a dummy only when all its terminals are on one net. Fix: each unit has its
+    own poly (0.315 um from the next unit's), contacted to VBP and VBC in real units and tied to
+    VDD on li in dummies; the schematic did not change.
+21. **Contacts on the shared tap strip merged.** KLayout's ct.1_b found 1,620 mcons longer than
+    0.17 um. Cause: a turned row lays its contacts on the same VDD strip as the upright row above
+    it, and the pattern was not symmetric about the unit's centre, so the two rows' contacts
+    overlapped by 0.16 um. Fix: the strip's licons and mcons are placed symmetric about x = PX/2.
+22. **Latch-up spacing.** Magic's LU.3 found 1,296 places with p-diffusion 15 um or more from an
+    n-tap: the switch pair sat 15.3 um from the VDD tap strip at the other end of the unit. Fix:
+    an n-tap strip in each channel and one outside each ring row, tied to VDD at the right edge.
+23. **Poly contacts too near p-diffusion.** Magic's licon.9 + psdm.5a found 2,106 poly contacts
+    0.19-0.215 um from p-diffusion (rule 0.235 um; KLayout's deck does not check it). Fix: the unit
+    pitch went from 4.8 to 4.9 um so that the VBP contact clears the source by 0.235 um, and the
+    switch gates are contacted 0.24 um below their diffusion.
+24. **IOUT's wiring over budget.** The first arrangement ran every line (IOUT, the dump and the 16
+    gate lines) along a channel between two rows: the extraction gave IOUT 401 fF of wiring
+    (signoff extract), against 0.25 pF for IOUT with its devices. Cause: every unit reached IOUT
+    by a metal-1 stub of ~4.5 um through the channel, beside the gate stubs (140 fF to SW4-SW7),
+    and IOUT's trunk lay 0.4 um from the dump's (121 fF to VSS). Fix: the channel holds IOUT and
+    an n-tap strip alone (1.8 um high, stubs of 0.8 and 2.2 um); the dump and the gate lines run
+    over the sources, reached by stubs that go up; IOUT's trunk is 2 um from the others and ends
+    at its lowest line. Extracted wiring 160 fF; with the devices, 215 fF on IOUT with every
+    output switch off (AC at 1 MHz, tt, extracted netlist).
+25. **The gate lines kicked VBP.** With the dump and gate lines on metal 2 straight over the
+    sources' poly, array_sweep at tt (extracted) read DNL 1.22 LSB, INL 1.20 LSB and
+    static_check_uv 4,723: after the major carry the level sat 4.7 mV low and was still rising
+    100 ns later. Cause: the lines coupled to the VBP poly with unequal capacitances (SW7 70 fF,
+    SWB7 104 fF in the extraction), so each code step left a net charge on VBP, which the
+    reference restores over ~1 us (items 5 and 6). Fix: an li sheet on VDD over each source's
+    gate, under the lines: SW7 2.1 fF and SWB7 3.9 fF to VBP; DNL 0.020 LSB and static_check_uv
+    84 (array_sweep, tt, extracted).
+26. **Settling on the extracted array.** settle at ss_cold with the extracted array in place of
+    the schematic (a working copy of signoff/tdac.toml with the array's layout) read 0.79 LSB for
+    0 -> 255 (row 0.5), 0.70 LSB with tdac_core's estimated wire loads inside the array cut to
+    20 fF each (the extraction replaces them), against 0.37 LSB for the schematic array with the
+    same cut. Runs with some of the extracted capacitors left out (the cell's `extracted` key in
+    the working copy) found the causes: 29 fF from the VBC rail to IOUT's channel line (a
+    full-scale step kicks VBC: 0.11 LSB), and SWk and SWBk unequally coupled to VBP (1.1 fF
+    apart for bit 7, the upper line of each pair taking more). Fix: a VSS guard line over the
+    switches between IOUT's channel and the VBC rail (IOUT to VBC 4 fF), VSS lines on both sides
+    of the gate lines, and turned rows swapping the heights of SWk and SWBk (SW7 2.25 fF, SWB7
+    2.38 fF to VBP): 0.52 LSB. IOUT's wiring rose to 167 fF (222 fF with the devices, every
+    output switch off; 922 fF with every switch on, the common nodes then hanging on IOUT,
+    against 750 fF for the schematic array). A VSS stub that also balanced the gate stubs'
+    coupling to VBC (SW7 15 fF against SWB7 11 fF) made it 0.56 LSB and was dropped: the
+    imbalance offsets part of some other kick on VBC, not traced further. Open: 0.52 LSB
+    against 0.5.
+    Leaving out the gate lines' capacitors took 0.15 LSB off the first drawing's figure: they
+    carry up to 0.64 pF (SW7, SWB7) where tdac_core estimated 0.28 pF, so tdac_drv's edges are
+    slower than the schematic assumed.
+
 ## Settling
 
 S1. **Settling: the node's capacitance, not only the bias kick.** settle read 0.44 LSB at ss_cold
