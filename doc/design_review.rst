@@ -22,19 +22,20 @@ Review of the plan
      - transmission gates' dead band
      - bench sh_ron: R_on of tdac_sh at 0-1.05 V in 0.05 V steps, ss_cold (project row sh_ron,
        <= 5 kOhm); settle steps to and from code 228, where R_on peaks
-     - 3.86 kOhm at 0.90 V (schematic, sim); settle 0.17 LSB for 0 -> 228 at ss_cold (schematic,
+     - 3.86 kOhm at 0.90 V (schematic, sim); settle 0.14 LSB for 0 -> 228 at ss_cold (extracted array,
        sim). Met.
    * - R2
      - headroom and bias at 1.62 V
      - sweep prints v_vbp, v_vbc at code 255, every corner; the bias deck prints the MSB unit's
        source and cascode Vds - Vdsat and its common node over IOUT; the ss/85 C/1.62 V crossing
-     - tt: source margin 0.18 V, cascode 0.35 V, common node 11 mV over IOUT (bias deck,
-       schematic, sim). ss/85 C/1.62 V: see the crossings (runs/crossings.md).
+     - tt: source margin 0.17 V, cascode 0.36 V (bias deck, schematic, sim). ss/85 C/1.62 V on the
+       trimmed die: cascode 0.094 V, source 0.20 V (rows headroom_hot_lowv and headroom_tester,
+       schematic, sim); the crossings in runs/crossings.md.
    * - R3
      - every bench replays the trim
      - sweep, fs, settle, droop, whole and trim replay the tester on their own die in one ngspice
        session (benches/tdac_bench.py; whole through the logic's test mode) and print trim_code;
-       whole prints v_iout_255 and msb_cas_vsd
+       whole prints v_iout_255 and msb_cas_vsd (on the drawn array through the MSB unit's labels)
      - done for all benches
    * - R4
      - trim law and pick
@@ -47,12 +48,14 @@ Review of the plan
      - droop bench and the dead-PMOS fault
      - bench droop: VHOLD from PHI fall + 5 ns to + 205 ns while the node steps full scale both
        ways, ff_hot; fault dead_pmos_half (tests/faults/) aimed at spec:droop
-     - 0.017 LSB (schematic, sim); the fault is caught (CI)
+     - 0.019 LSB (schematic, sim); the fault is caught (CI)
    * - R6
      - C_H window and leakage
-     - C_H = 16 x 16 um cap_mim_m3_1: 0.52 pF tt, 0.59 ss_cold (cap high), 0.46 ff_hot (cap low);
-       settle at ss_cold, droop at ff_hot; sh_leak <= 1 nA at ff_hot
-     - droop 0.017 LSB at ff_hot, leakage 0.11 nA (schematic, sim); settle: see finding D
+     - C_H = 15 x 15 um cap_mim_m3_1 (0.46 pF, the low end of the window, for settling: finding D):
+       0.48 pF on OUT at tt, 0.54 at ss_cold (cap high), 0.43 at ff_hot (cap low) (sh_leak's
+       cout_pf); settle at ss_cold, droop at ff_hot; sh_leak <= 1 nA at ff_hot
+     - droop 0.019 LSB at ff_hot, leakage 0.11 nA, pedestal 0.10 mV at tt (schematic, sim); settle:
+       see finding D
    * - R7
      - CI time
      - each bench timed once with signoff sim (runs/benches.md); .ci/run prints its wall time
@@ -103,8 +106,12 @@ Review of the first cut
      - Result
    * - A
      - CI near its time; would not finish on 2 cores once the array is extracted
-     - @A_RUN@
-     - @A_RESULT@
+     - the sweep's method (doc/failures.md, items 20-21; runs/benches.md: each bench's time and peak
+       memory, and CI's core-minutes by bench); CI on a fresh clone (runs/ci.md)
+     - not met: the sweep stays a stepped transient of 100 ns a code through the bit drivers, ~5.5
+       min a die on the schematic array and ~11.5 min on the extracted one (sim); CI's figures
+       are in runs/ci.md. The 30-die rows sweep the schematic array so that CI stays inside its
+       120-minute limit (signoff/pending: sweep-extracted, ci-time)
    * - B
      - full scale checked at three load values only
      - project row fs_iref_scan: IREF 0.85-1.15 x 10 uA in 63 steps of 0.489% (a fifth of a trim
@@ -113,23 +120,34 @@ Review of the first cut
        ATEST-to-held offset from tools/atest_offset.toml, written by ``make atest-offset`` from
        bench atest_offset (tt, trim 8), and row atest_offset_record holds a fresh run to it
        within 50 uV
-     - @B_RESULT@
+     - worst abs(fs_err) 1.13% at IREF x 0.923, trim 11, against 1.5% (schematic, sim, before the
+       replica of finding D); CI's figure on the extracted array: runs/ci.md. Offset 1.04 mV on
+       the extracted array (atest_offset, sim)
    * - C
      - trim steps never see mismatch
      - NMOS input, fixed legs and trim legs built of separate unit instances (spice/tdac_ref.sp);
        rows trim_span_low, trim_span_high, trim_step and trim_prediction on 10 fixed-seed dies at
        tt (bench trim)
-     - @C_RESULT@
+     - prediction met on every die (0.05-0.14%); the largest step (2.49-2.60%), g(0) (0.815-0.824)
+       and g(15) (1.176-1.187) miss on some of the 10 dies (schematic, sim): the three limits leave
+       a step 0.04% of room against 0.01-0.06% sigma. Listed with the analysis and one attempt
+       (signoff/pending; doc/failures.md, item 23)
    * - D
      - settling has 12% margin on the schematic
      - settle at ss_cold taken apart (runs/settle.md: ten attempts, exploratory decks beside the
        bench); C_H 15 x 15 um; the cascode replica rebuilt so the sources' margin is flat over
        temperature (doc/failures.md, settling notes); settle on the extracted array at ss_cold
-     - @D_RESULT@
+     - 0.44 -> 0.29 LSB on the schematic array, 0.36 LSB on the extracted array (settle, ss_cold,
+       sim); the node's RC, not only the kick, was the larger part. The hot crossing (ss, 85 C,
+       1.62 V) misses: 0.82 LSB extracted, listed (runs/settle.md)
    * - E
      - no operating point converges without gmin stepping
-     - @E_RUN@
-     - @E_RESULT@
+     - standalone decks: the replica branch's three devices, then tdac_ref alone, then the whole core,
+       with and without nodesets, under every solver option (doc/failures.md, item 20); a
+       two-process DC sweep from nodesets (runs/benches.md)
+     - open: no circuit cause found (no node left to leakage, small-signal response matches
+       finite differences); after one fallback every later .dc point falls back. Listed
+       (signoff/pending: review-E)
    * - F
      - review table not where the specification puts it
      - this file, doc/design_review.rst; doc/ is the one documentation folder (failures note
@@ -139,8 +157,13 @@ Review of the first cut
      - ``make crossings`` named but has no target
      - ``make crossings`` runs crossings/tdac_crossings.toml (six crossings, its own corners,
        outside signoff/ so CI does not run it); results in runs/crossings.md
-     - @G_RESULT@
+     - run once (runs/crossings.md): headroom at ss, 85 C, 1.62 V settled and kept as rows
+       headroom_hot_lowv and headroom_tester; settling missed at that crossing, kept as row
+       settle_hot_lowv and listed
    * - H
      - every transient keeps every vector in memory
-     - @H_RUN@
-     - @H_RESULT@
+     - benches save only the vectors their figures read (benches/session.py, benches/tdac_bench.py);
+       each bench's peak memory in runs/benches.md
+     - ~670 MB a run with the core (the kit's model subcircuits set that floor), whole 948 MB,
+       array_sweep ~1.07 GB on the extracted array; the decks ctrl_smoke and sh_pedestal still
+       keep every vector (343 and 110 MB)

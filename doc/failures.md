@@ -48,10 +48,9 @@ said), its cause, and the fix. Newest last.
    on the legs losing current with k) stepped up to 2.523%. Fix: legs 74 + k, diode 45 - k/2,
    g(k)/g(8) = (74 + k)/(90 - k): 2.461-2.488%, g(0) = 0.819, g(15) = 1.182, and trim.py's
    prediction within 0.025% of every code (bench trim, tt).
-9. **Open: cascode headroom hot at low supply, untrimmed.** At ss/85 C/1.62 V and trim 8 the
+9. **Cascode headroom hot at low supply, untrimmed.** At ss/85 C/1.62 V and trim 8 the
    DAC node reaches 1.157 V and the cascode margin is -0.044 V; at the trim such a die gets from
-   the tester (V(255) = 1.048 V) it is +0.054 V. The crossings that close this are listed in
-   signoff/pending.
+   the tester (V(255) = 1.048 V) it is +0.054 V. Settled by the crossings: item 26.
 
 ## Sample-and-hold and test mux (spice/tdac_sh.sp, spice/tdac_mux.sp)
 
@@ -143,13 +142,13 @@ said), its cause, and the fix. Newest last.
 
 ## Trim, full scale and crossings
 
-20. **Trim legs shared one mismatch draw.** Every NMOS leg, the input and the trim legs were m=
+22. **Trim legs shared one mismatch draw.** Every NMOS leg, the input and the trim legs were m=
     copies of one nfet_01v8 2/16, so an 8-unit trim leg erred as much as one unit and the trim
     rows, run without mismatch, could not see a step moved by it. Fix: each unit its own instance
     (nested pairs in spice/tdac_ref.sp, as the array's units); the trim rows run on 10 fixed-seed
     dies at tt. The nominal die is unchanged (the cascodes and replica stay m= copies: argued in
     the file).
-21. **Open: the trim rows fail under mismatch.** With the legs split (bench trim, tt, 10 dies,
+23. **Open: the trim rows fail under mismatch.** With the legs split (bench trim, tt, 10 dies,
     schematic): the largest step is 2.485-2.598% (9 of 10 over 2.5%), g(0) 0.8148-0.8235 (4 over
     0.82), g(15) 1.1761-1.1865 (4 under 1.18); the prediction holds (0.049-0.138%, row 0.25%).
     A step's sigma is 0.012% where only bit 0 toggles and 0.025-0.06% at the carries; full scale
@@ -165,48 +164,49 @@ said), its cause, and the fix. Newest last.
     kept). Not mended: listed, with the figures, for a decision on the trim pins' rows. What a die
     needs is its full scale after trim within 1.5%: a 2.6% step quantises to 1.3%, which leaves
     0.2% of that row for the rest.
-22. **numpy numbers reached ngspice.** The first run of the IREF scan failed at its first point
+24. **numpy numbers reached ngspice.** The first run of the IREF scan failed at its first point
     on all three parts: 'no such function as np.float64' after `alter iref dc=np.float64(8.5e-06)`.
     Cause: the scan's points were numpy scalars, whose repr names the type. Fix: plain floats
     (fs_scan.points), and a test that says so. The run failed, as it must, rather than pass.
-23. **The IREF scan was too slow for CI.** 63 points of replay and transient took ~27 s a point
+25. **The IREF scan was too slow for CI.** 63 points of replay and transient took ~27 s a point
     with ngspice's default solver (~28 core-minutes). Fix: KLU (`.options klu`), which gives the
     same held level to 1 nV in half the time, and a transient that starts at the code-0 operating
     point with the switch closed in place of a whole code-0 update (same level to 1 uV): ~15
     core-minutes for the row, three parts side by side.
-24. **Item 9 settled: the untrimmed die's cascode headroom at ss/85 C/1.62 V.** The bias deck reads
+26. **Item 9 settled: the untrimmed die's cascode headroom at ss/85 C/1.62 V.** The bias deck reads
     -0.044 V at trim 8 there, but no die runs at trim 8 away from the tester (27 C, 1.80 V). A
     bench that replays the tester first (benches/headroom.py) reads +0.077 V on the trimmed die
     (trim 3, V(IOUT) = 1.023 V; crossings, schematic) and +0.218 V at the tester's own reading;
     both are rows at ss_cold moved to 85 C (headroom_hot_lowv, headroom_tester, >= 0.06 V).
-25. **Open: settling misses at the hot crossing.** settle reads 0.88 LSB at ss/85 C/1.62 V with res
+27. **Open: settling misses at the hot crossing.** settle reads 0.88 LSB at ss/85 C/1.62 V with res
     and cap high, and 0.5015 LSB at tt with res and cap high (row 0.5 LSB; crossings, schematic),
     where the specification's corner (ss, -40 C) reads 0.44 LSB. VHOLD still rises 0.41 LSB in the
     last 10 ns of the sample phase at the hot crossing: C_H's charging is unfinished, with the load
-    ~3% higher than at 27 C. Not mended here (the settling work of finding D holds the same
-    circuit); kept as the row settle_hot_lowv and listed.
+    ~3% higher than at 27 C. Kept as the row settle_hot_lowv. Items 35 and 36 took it to 0.69 LSB
+    (schematic array) and 0.82 LSB (extracted), and the tt crossing to 0.30 LSB; the hot crossing
+    stays open and listed (runs/settle.md has the attempts).
 
 ## Drawn array (layout/tdac_array.py)
 
-20. **Dummy sources and cascodes kept by LVS.** The first drawing tied each dummy's source, drain
+28. **Dummy sources and cascodes kept by LVS.** The first drawing tied each dummy's source, drain
     and switch nodes to VDD but left its gates on the row's shared VBP poly sheet and VBC poly
     strip: lvs counted one pfet_01v8 and one pfet_01v8_lvt more in the layout than in the
     schematic (the dummies merged in parallel, gate on VBP or VBC, source = drain = VDD). Cause:
     signoff's lvs drops a dummy only when all its terminals are on one net. Fix: each unit has its
     own poly (0.315 um from the next unit's), contacted to VBP and VBC in real units and tied to
     VDD on li in dummies; the schematic did not change.
-21. **Contacts on the shared tap strip merged.** KLayout's ct.1_b found 1,620 mcons longer than
+29. **Contacts on the shared tap strip merged.** KLayout's ct.1_b found 1,620 mcons longer than
     0.17 um. Cause: a turned row lays its contacts on the same VDD strip as the upright row above
     it, and the pattern was not symmetric about the unit's centre, so the two rows' contacts
     overlapped by 0.16 um. Fix: the strip's licons and mcons are placed symmetric about x = PX/2.
-22. **Latch-up spacing.** Magic's LU.3 found 1,296 places with p-diffusion 15 um or more from an
+30. **Latch-up spacing.** Magic's LU.3 found 1,296 places with p-diffusion 15 um or more from an
     n-tap: the switch pair sat 15.3 um from the VDD tap strip at the other end of the unit. Fix:
     an n-tap strip in each channel and one outside each ring row, tied to VDD at the right edge.
-23. **Poly contacts too near p-diffusion.** Magic's licon.9 + psdm.5a found 2,106 poly contacts
+31. **Poly contacts too near p-diffusion.** Magic's licon.9 + psdm.5a found 2,106 poly contacts
     0.19-0.215 um from p-diffusion (rule 0.235 um; KLayout's deck does not check it). Fix: the unit
     pitch went from 4.8 to 4.9 um so that the VBP contact clears the source by 0.235 um, and the
     switch gates are contacted 0.24 um below their diffusion.
-24. **IOUT's wiring over budget.** The first arrangement ran every line (IOUT, the dump and the 16
+32. **IOUT's wiring over budget.** The first arrangement ran every line (IOUT, the dump and the 16
     gate lines) along a channel between two rows: the extraction gave IOUT 401 fF of wiring
     (signoff extract), against 0.25 pF for IOUT with its devices. Cause: every unit reached IOUT
     by a metal-1 stub of ~4.5 um through the channel, beside the gate stubs (140 fF to SW4-SW7),
@@ -215,7 +215,7 @@ said), its cause, and the fix. Newest last.
     over the sources, reached by stubs that go up; IOUT's trunk is 2 um from the others and ends
     at its lowest line. Extracted wiring 160 fF; with the devices, 215 fF on IOUT with every
     output switch off (AC at 1 MHz, tt, extracted netlist).
-25. **The gate lines kicked VBP.** With the dump and gate lines on metal 2 straight over the
+33. **The gate lines kicked VBP.** With the dump and gate lines on metal 2 straight over the
     sources' poly, array_sweep at tt (extracted) read DNL 1.22 LSB, INL 1.20 LSB and
     static_check_uv 4,723: after the major carry the level sat 4.7 mV low and was still rising
     100 ns later. Cause: the lines coupled to the VBP poly with unequal capacitances (SW7 70 fF,
@@ -223,7 +223,7 @@ said), its cause, and the fix. Newest last.
     reference restores over ~1 us (items 5 and 6). Fix: an li sheet on VDD over each source's
     gate, under the lines: SW7 2.1 fF and SWB7 3.9 fF to VBP; DNL 0.020 LSB and static_check_uv
     84 (array_sweep, tt, extracted).
-26. **Settling on the extracted array.** settle at ss_cold with the extracted array in place of
+34. **Settling on the extracted array.** settle at ss_cold with the extracted array in place of
     the schematic (a working copy of signoff/tdac.toml with the array's layout) read 0.79 LSB for
     0 -> 255 (row 0.5), 0.70 LSB with tdac_core's estimated wire loads inside the array cut to
     20 fF each (the extraction replaces them), against 0.37 LSB for the schematic array with the
@@ -237,15 +237,16 @@ said), its cause, and the fix. Newest last.
     output switch off; 922 fF with every switch on, the common nodes then hanging on IOUT,
     against 750 fF for the schematic array). A VSS stub that also balanced the gate stubs'
     coupling to VBC (SW7 15 fF against SWB7 11 fF) made it 0.56 LSB and was dropped: the
-    imbalance offsets part of some other kick on VBC, not traced further. Open: 0.52 LSB
-    against 0.5.
+    imbalance offsets part of some other kick on VBC, not traced further. That left 0.52 LSB
+    against 0.5 on the first cut's sample-and-hold and replica; with items 35 and 36 the
+    extracted array reads 0.36 LSB (settle, ss_cold).
     Leaving out the gate lines' capacitors took 0.15 LSB off the first drawing's figure: they
     carry up to 0.64 pF (SW7, SWB7) where tdac_core estimated 0.28 pF, so tdac_drv's edges are
     slower than the schematic assumed.
 
 ## Settling
 
-S1. **Settling: the node's capacitance, not only the bias kick.** settle read 0.44 LSB at ss_cold
+35. **Settling: the node's capacitance, not only the bias kick.** settle read 0.44 LSB at ss_cold
    (0 -> 255; 255 -> 0 0.004 LSB, since a bias error does not show at code 0). Taken apart on the
    schematic at ss_cold, trim 3, with exploratory decks beside the bench (VBP held by 1 uF, an
    AC probe on the DAC node): 1.15 mV of the 1.71 mV was the sample phase's own RC, 0.55 mV the
@@ -255,7 +256,7 @@ S1. **Settling: the node's capacitance, not only the bias kick.** settle read 0.
    switch closes (a ~0.35 V dip at 0 -> 255) and recovers with tau ~ R_L (C_node + C_H), ~16 ns.
    Fix: C_H at the low end of its window, 15 x 15 um (0.46 pF): 0.345 LSB. A 1/1 cascode (-0.11 pF
    on the node) gave 0.32 LSB and was not taken (a unit change for 0.03 LSB).
-S2. **The VBP kick came from a replica that tracked temperature the wrong way.** With the VBP
+36. **The VBP kick came from a replica that tracked temperature the wrong way.** With the VBP
    path held the error fell from 0.345 to 0.21 LSB; 40 pF more on VBP bought only 0.04 LSB, a 2/2
    or 2/1.5 cascode (less swing on the source drains, but less source margin) 0.01 LSB. Cause: the
    replica, one strong-inversion lvt diode (0.42/2.05), set the sources' Vsd to Vsg(MR) -

@@ -35,6 +35,23 @@ Saving only the figures' vectors took the sweep from 798 MB to 673 MB.
 The decks ctrl_smoke and sh_pedestal are transients that keep every vector; their memory is small
 (343 and 110 MB), and a `.save` line in each would finish finding H for them.
 
+## On the drawn array (extracted), 2026-12-22, same shared machine
+
+| Bench | Config, corner | Wall | Peak memory | Note |
+|---|---|---|---|---|
+| array_sweep | tdac_array.toml, each corner | ~11.5 min | ~1.07 GB | the sweep of this page on the extracted array, drivers through tdac_drv |
+| settle | tdac.toml, ss_cold and ss_cold at 85 C side by side | 2 min 48 s | not measured | 2.3x the schematic's CPU time |
+| drc, lvs, pex, the fault | tdac_array.toml | 9-14 s, 5-7 s, 5-7 s, 6-11 s | not measured | |
+
+An extracted array carries ~4,000 capacitors: the transient's iterations cost ~14 ms against
+~7-10 ms on the schematic array (32-code test decks, ss_cold). Three ways to a faster sweep were
+measured and dropped (test decks, 32 codes): codes held 5 us with 0.5 ns edges (timesteps restart
+at every edge: 5x slower), 10 us ramps with truncation-error control relaxed (~110 Newton
+iterations a code, as now), and edges from B-sources with steps of 20 ns (readings up to 2 mV off:
+big steps across the drivers' flips change the charge that the bias lines take). A DC sweep from
+nodesets written by a first process (the same die on reload) took ~24 iterations a point at ~60-90
+ms each (a DC point re-orders the matrix): no faster.
+
 ## CI's core-minutes (estimate)
 
 Runs of a bench = corners x `at` points x samples of the rows that use it (signoff/tdac.toml and the

@@ -64,3 +64,16 @@ crossings with the least and the most trim.
   scan (row fs_iref_scan) covers the spread in between. At -40 C and 85 C the drift (-3.5% to
   +2.4%, reported by fs_drift) is the load's temperature coefficient.
 - The sample switch and the test mux keep every row at every crossing.
+
+## After the settling work (C_H 15 x 15 um, the resistor replica; runs/settle.md)
+
+Re-run with `signoff sim` on 2026-12-22, settle only, once each:
+
+| Crossing | Array | settle err_lsb (<= 0.5) |
+|---|---|---|
+| tt_rchigh (crossings/tdac_crossings.toml) | schematic | 0.297 (was 0.5015) |
+| ss_hot_lowv (= ss_cold at 85 C, signoff/tdac.toml) | schematic | 0.691 (was 0.88) |
+| ss_hot_lowv (= ss_cold at 85 C, signoff/tdac.toml) | extracted | 0.816 |
+
+The headroom at ss, 85 C, 1.62 V on the trimmed die is now 0.094 V (cascode) and 0.20 V (source)
+(headroom, schematic). The other blocks' crossings were not re-run after these changes.
