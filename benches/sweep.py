@@ -1,96 +1,161 @@
 """sweep: DNL and INL of the static transfer, all 256 codes, on a trimmed die.
 
-Rows: dnl, dnl_stretch, inl (30 fixed-seed dies at each corner) and the project row sweep_static
-(tt). Prints dnl_lsb and inl_lsb (endpoint, magnitudes), trim_code, v_atest_trim8, and at code 255
-v_iout_255, v_vbp, v_vbc and v_iref; at tt also static_check_uv. (An MSB unit's Vds - Vdsat and
-common node, design-review R2, are printed by the bias deck, benches/bias.sp: the sweep probes
-nothing inside the array, so it runs as well on a flat extracted tdac_array.)
+Rows: dnl, dnl_stretch, inl (30 fixed-seed dies at each corner). Prints dnl_lsb and inl_lsb
+(endpoint, magnitudes), trim_code, v_iref, and the operating point at code 255 that design-review
+finding R2 asks for: v_iout_255, v_vbp, v_vbc, and for one MSB unit the source's and the cascode's
+Vds - Vdsat (on the extracted array, which has no device names, their Vsd) and the switch's
+common node over IOUT.
 
-The circuit is tdac_core with the bench's drives and loads (benches/tdac_bench.py): D0..D7 through
-tdac_drv, every pin through 1 kOhm with 0.5 ns edges, the comparator pair on VHOLD, pad, cable and
-tester on ATEST. One session a die: the tester's replay first, then the sweep at the run's corner
-with the picked trim, the sample switch open and the mux off, as the node is while it settles in
-normal mode (C_H or the 12 pF pad on the node would only slow it down: doc/failures.md).
-
-The codes step up in a transient, one every HOLD = 100 ns, each read 1 ns before the next edge.
-A code that turns units on settles slowly near full scale: each unit's common node rises by ~0.5 V
-on its own 0.39 uA. Against this 100 ns sweep (tt, no mismatch), 50 ns holds read codes 160-255
-up to 1.1 mV off, and a Gray-code order with 20-120 ns holds up to 4.2 mV off; the 100 ns sweep
-read codes 0, 127 and 128 within 2.2 uV of their operating points. The transient keeps four node
-voltages and uses KLU. At tt the bench also solves independent operating points at codes 0, 127,
-128 and 255 and prints static_check_uv, the largest difference between the sweep and them
-(project row sweep_static, <= 195 uV = 0.05 LSB). A DC sweep that converged at every point would
-take ~7 Newton iterations a code against ~130 here, but ngspice falls into gmin stepping at its
-points (doc/failures.md, "Sweep, convergence and CI time").
-
-main(includes=()): includes are extra SPICE files that the session reads after $SIGNOFF_NETLIST,
-such as the other blocks' schematics when the netlist holds the drawn array alone. From the
-command line, each argument is such a file (a path from the project's root): signoff/tdac.toml
-runs the 30-die rows with the array's schematic this way (signoff/pending says why).
+The circuit is the array and its load as the static code sweep sees them: tdac_ref, tdac_array,
+tdac_load, tdac_sh with the comparator pair, tdac_mux with the pad and tester on ATEST. The replay
+closes the sample switch and turns the mux on; the sweep opens the switch and turns the mux off, as
+in normal mode while the node settles: C_H (0.5 pF) or the pad (12 pF) on the node would stretch
+its time constant from ~3 ns to 11 ns or 120 ns (doc/failures.md). The bit drivers are left out:
+at DC their outputs are the rails. Through tdac_drv (design-review finding A asked for it) a die
+took ~6.7 min with CI's eight runs side by side, and 91 dies would put CI at its 120-minute limit;
+that case is listed in signoff/pending (sweep-drivers), and the drivers are in whole, fs, settle
+and droop. Each switch gate is a bench source that follows the code as a piecewise-linear table of one
+voltage, through 1 kOhm: at whole codes the gates sit on the rails; between codes the incoming
+switch turns on before the outgoing one turns off.
+The code steps once every 100 ns, in a transient (the DAC node settles in ~2 ns; the sources'
+cascodes in ~3 ns), and each code is read 1 ns before the next step. The bench also solves the
+operating point at codes 0, 127, 128 and 255 and prints static_check_uv, the largest difference
+between the two: the sweep is static only while that stays at a few microvolts. (A DC sweep of the
+same tables was tried first: ngspice fell into gmin stepping at a third of its points, and one die
+took 5-11 minutes; doc/failures.md.)
+One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
 import os
 import sys
 
-from tdac_bench import env, PINS, report, ROOT, run, set_override, start, SpiceError
+from tdac_bench import (COMPARATOR_AND_PAD, corner, env, replay, report, ROOT, run, Session,
+                        SpiceError)
 from tools.measure import dnl_inl, samples_at
 
-HOLD = 100e-9             # time at each code (s)
-TMAX = 10e-9              # largest timestep
-READ_BEFORE = 1e-9        # a code is read this long before the next edge
-CHECK = (0, 127, 128, 255)  # codes also solved as operating points (tt)
-OPTIONS = ("klu", "noinit")
-ORDER = list(range(256))  # ORDER[n] is the code held n-th
+MSB = "xarr.xb7.xa.xa.xa.xa.xa.xa.xa"   # one unit of bit 7
+# The same unit in the extracted array: a flat netlist whose devices are renumbered; its nodes x
+# and c carry these names from their labels in layout/tdac_array.py.
+MSB_FLAT = "xb7_xa_xa_xa_xa_xa_xa_xa"
+HOLD = 100e-9                            # time at each code (s)
+RAMP = 1e-9                              # code source's move between codes (s)
+CHECK = (0, 127, 128, 255)               # codes also solved as operating points
 
 
-def waves():
-    """D0..D7 for the sequence: code ORDER[n] from n * HOLD (code 0 from t = 0)."""
-    w = {p: [] for p in PINS}
-    for n, code in enumerate(ORDER[1:], start=1):
-        for k in range(8):
-            w[f"d{k}"].append((n * HOLD, (code >> k) & 1))
-    return w
+def gate_table(k, on):
+    """(code, level 0..1) corners of SWk (on=False) or SWBk (on=True) against the code.
+    Bit k switches on: SW falls over +0.1..+0.5, then SWB rises over +0.5..+0.9; switching off,
+    SWB falls first and SW rises after, so at mid-step both switches are on."""
+    pts = []
+    for c in range(256):
+        b = (c >> k) & 1
+        level = b if on else 1 - b
+        pts.append((c, level))
+        if c == 255:
+            break
+        nb = ((c + 1) >> k) & 1
+        if nb == b:
+            continue
+        falling_first = (b == 0) != on   # the gate that turns its switch on moves first
+        nl = nb if on else 1 - nb
+        if falling_first:
+            pts += [(c + 0.1, level), (c + 0.5, nl)]
+        else:
+            pts += [(c + 0.5, level), (c + 0.9, nl)]
+    return pts
 
 
-def read_times():
-    """Reading time of each code 0..255."""
-    t = [0.0] * 256
-    for n, code in enumerate(ORDER):
-        t[code] = (n + 1) * HOLD - READ_BEFORE
-    return t
+def circuit(vdd):
+    steps = " ".join(f"{c * HOLD:.5e} {c - 1} {c * HOLD + RAMP:.5e} {c}" for c in range(1, 256))
+    lines = [f"Vsup vdd 0 {vdd!r}", "Iref vdd iref 10u", "Rref iref 0 100meg",
+             f"Vcode code 0 DC 0 PWL(0 0 {steps})"]
+    for b in range(4):
+        lines += [f"Vt{b} t{b}s 0 0", f"Rt{b} t{b}s t{b} 1k"]
+    sw, swb = [], []
+    for k in range(8):
+        for name, on in ((f"sw{k}", False), (f"swb{k}", True)):
+            table = ", ".join(f"{c:g}, {v:g}" for c, v in gate_table(k, on))
+            lines += [f"B{name} {name}s 0 V = v(vdd)*pwl(v(code), {table})",
+                      f"R{name} {name}s {name} 1k"]
+        sw.append(f"sw{k}")
+        swb.append(f"swb{k}")
+    lines += ["Vphi phis 0 0", "Rphi phis phi 1k", "Vmuxen muxens 0 0", "Rmuxen muxens muxen 1k",
+              "Xref vdd 0 iref t0 t1 t2 t3 vbp vbc tdac_ref",
+              f"Xarr vdd 0 vbp vbc {' '.join(sw)} {' '.join(swb)} iout tdac_array",
+              "Xload iout 0 tdac_load",
+              "Xsh vdd 0 iout phi vhold tdac_sh",
+              "Xmux vdd 0 iout muxen atest tdac_mux"]
+    return "\n".join(lines) + "\n" + COMPARATOR_AND_PAD
+
+
+def tester_state(s, vdd):
+    s.alter_dc("vcode", 255)
+    s.alter_dc("vphi", vdd)
+    s.alter_dc("vmuxen", vdd)
+
+
+def run_state(s, vdd):
+    s.alter_dc("vphi", 0)      # sample switch open, as while the node settles in an update
+    s.alter_dc("vmuxen", 0)    # mux off: normal mode
+
+
+def msb_op(s, flat):
+    """R2's operating point of one MSB unit at code 255. On the schematic: the source's and the
+    cascode's Vds - Vdsat and the common node over IOUT. On the extracted array there are no
+    device names to read Vdsat from, so the bench prints the source's and the cascode's Vsd."""
+    if flat:
+        x, c = f"xarr.{MSB_FLAT}_x", f"xarr.{MSB_FLAT}_c"
+        return {"msb_src_vsd_v": s.value(f"v(vdd)-v({x})"),
+                "msb_cas_vsd_v": s.value(f"v({x})-v({c})"),
+                "msb_common_over_out_v": s.value(f"v({c})-v(iout)")}
+    return {
+        "msb_src_margin_v": s.value(
+            f"v(vdd)-v({MSB}.x)-@m.{MSB}.xms.msky130_fd_pr__pfet_01v8[vdsat]"),
+        "msb_cas_margin_v": s.value(
+            f"v({MSB}.x)-v({MSB}.c)-@m.{MSB}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"),
+        "msb_common_over_out_v": s.value(f"v({MSB}.c)-v(iout)")}
 
 
 def main(includes=()):
-    at_tt = env("SIGNOFF_CORNER") == "tt"  # the row sweep_static is at tt only
-    s, vdd, temp, k, v8 = start("sweep", waves=waves(), includes=includes, options=OPTIONS)
+    """includes: SPICE files that the session reads after $SIGNOFF_NETLIST (the other blocks'
+    schematics, where the configuration lists the array alone)."""
+    vdd, temp = corner()
+    with open(env("SIGNOFF_NETLIST")) as f:
+        flat = f"{MSB_FLAT}_x" in f.read()
+    s = Session("sweep", circuit(vdd), includes=includes)
     try:
+        k, v8 = replay(s, vdd, temp, tester_state, run_state)
+        s.alter_dc("vcode", 255)
+        s.cmd("op")
+        op = {
+            "v_iout_255": s.value("v(iout)"),
+            "v_vbp": s.value("v(vbp)"),
+            "v_vbc": s.value("v(vbc)"),
+            **msb_op(s, flat),
+            "v_iref": s.value("v(iref)"),
+        }
         ops = {}
-        if at_tt:
-            for c in CHECK:
-                set_override(s, {f"d{b}": vdd * ((c >> b) & 1) for b in range(8)})
-                s.cmd("op")
-                ops[c] = s.value("v(xcore.iout)")
-            set_override(s, {})
-        names = ["v(xcore.iout)", "v(xcore.vbp)", "v(xcore.vbc)", "v(iref)"]
-        s.save(names)
-        s.cmd("option method=gear")
-        tstop = 256 * HOLD
-        s.cmd(f"tran 1n {tstop:.5e} 0 {TMAX:.3e}")
-        data = s.waves(names, "sweep.txt")
+        for c in CHECK:
+            s.alter_dc("vcode", c)
+            s.cmd("op")
+            ops[c] = s.value("v(iout)")
+        s.alter_dc("vcode", 0)
+        s.save(["v(iout)"])
+        s.cmd("option method=gear klu")
+        s.cmd(f"tran 10n {256 * HOLD:.4e} 0 10n")
+        data = s.waves(["v(iout)"], "sweep.txt")
     finally:
         s.close()
     t = data[:, 0]
-    if t[-1] < tstop * (1 - 1e-6):
-        raise SpiceError(f"the transient stopped at {t[-1]:.4e} s of {tstop:.4e} s")
-    times = read_times()
-    v = samples_at(t, data[:, 1], times)
-    at255 = [samples_at(t, data[:, j], [times[255]])[0] for j in (2, 3, 4)]
+    reads = [(c + 1) * HOLD - RAMP for c in range(256)]
+    if t[-1] < reads[-1]:
+        raise SpiceError(f"the transient stopped at {t[-1]:.3e} s")
+    v = samples_at(t, data[:, 1], reads)
+    check_uv = max(abs(v[c] - ops[c]) for c in CHECK) * 1e6
     dnl, inl, _, _ = dnl_inl(v)
-    figures = dict(dnl_lsb=dnl, inl_lsb=inl)
-    if at_tt:
-        figures["static_check_uv"] = max(abs(v[c] - ops[c]) for c in CHECK) * 1e6
-    report(**figures, trim_code=k, v_atest_trim8=v8, v_iout_255=v[255], v_vbp=at255[0],
-           v_vbc=at255[1], v_iref=at255[2])
+    report(dnl_lsb=dnl, inl_lsb=inl, static_check_uv=check_uv, trim_code=k, v_atest_trim8=v8, **op)
 
 
 if __name__ == "__main__":
+    # each argument is one more SPICE file from the project's root: signoff/tdac.toml passes the
+    # array's schematic (signoff/pending, sweep-extracted)
     run(lambda: main(includes=[os.path.join(ROOT, p) for p in sys.argv[1:]]), "sweep")

@@ -110,8 +110,9 @@ Review of the first cut
        memory, and CI's core-minutes by bench); CI on a fresh clone (runs/ci.md)
      - not met: the sweep stays a stepped transient of 100 ns a code through the bit drivers, ~5.5
        min a die on the schematic array and ~11.5 min on the extracted one (sim); CI's figures
-       are in runs/ci.md. The 30-die rows sweep the schematic array so that CI stays inside its
-       120-minute limit (signoff/pending: sweep-extracted, ci-time)
+       are in runs/ci.md. The 30-die rows sweep the schematic array, and the sweep sets the switch
+       gates from bench tables, not through tdac_drv, so that CI stays inside its 120-minute limit
+       (signoff/pending: sweep-extracted, sweep-drivers, ci-time)
    * - B
      - full scale checked at three load values only
      - project row fs_iref_scan: IREF 0.85-1.15 x 10 uA in 63 steps of 0.489% (a fifth of a trim
