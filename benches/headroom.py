@@ -11,10 +11,7 @@ tester (doc/failures.md, item 9), so this bench replays the tester first (benche
 and reads the margins at the picked trim, at an operating point: code 255, sample switch closed,
 mux off.
 """
-import os
-import sys
-
-from tdac_bench import (CORE, circuit, corner, replay, report, ROOT, run, Session,
+from tdac_bench import (argv_includes, CORE, circuit, corner, replay, report, run, Session,
                         set_override)
 from tools.measure import unit_margins
 
@@ -32,7 +29,7 @@ def margins(s):
 def main():
     vdd, temp = corner()
     s = Session("headroom", circuit(vdd),
-                includes=CORE + [os.path.join(ROOT, p) for p in sys.argv[1:]])
+                includes=CORE + argv_includes())
     tester = {}
 
     def read(s):

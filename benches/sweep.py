@@ -11,11 +11,11 @@ tdac_load, tdac_sh with the comparator pair, tdac_mux with the pad and tester on
 closes the sample switch and turns the mux on; the sweep opens the switch and turns the mux off, as
 in normal mode while the node settles: C_H (0.5 pF) or the pad (12 pF) on the node would stretch
 its time constant from ~3 ns to 11 ns or 120 ns (doc/failures.md). The bit drivers are left out:
-at DC their outputs are the rails. Through tdac_drv (design-review finding A asked for it) a die
-took ~6.7 min with CI's eight runs side by side, and 91 dies would put CI at its 120-minute limit;
+at DC their outputs are the rails. Through tdac_drv (design-review finding A asked for it) a
+die took ~6.7 min with CI's eight runs side by side, and 91 dies would put CI at its 120-minute limit;
 that case is listed in signoff/pending (sweep-drivers), and the drivers are in whole, fs, settle
-and droop. Each switch gate is a bench source that follows the code as a piecewise-linear table of one
-voltage, through 1 kOhm: at whole codes the gates sit on the rails; between codes the incoming
+and droop. Each switch gate is a bench source that follows the code as a piecewise-linear table
+of one voltage, through 1 kOhm: at whole codes the gates sit on the rails; between codes the incoming
 switch turns on before the outgoing one turns off.
 The code steps once every 100 ns, in a transient (the DAC node settles in ~2 ns; the sources'
 cascodes in ~3 ns), and each code is read 1 ns before the next step. The bench also solves the
@@ -25,17 +25,11 @@ same tables was tried first: ngspice fell into gmin stepping at a third of its p
 took 5-11 minutes; doc/failures.md.)
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
-import os
-import sys
-
-from tdac_bench import (COMPARATOR_AND_PAD, corner, env, replay, report, ROOT, run, Session,
-                        SpiceError)
+from tdac_bench import (argv_includes, array_is_drawn, COMPARATOR_AND_PAD, corner, MSB_FLAT,
+                        replay, report, run, Session, SpiceError)
 from tools.measure import dnl_inl, samples_at
 
 MSB = "xarr.xb7.xa.xa.xa.xa.xa.xa.xa"   # one unit of bit 7
-# The same unit in the extracted array: a flat netlist whose devices are renumbered; its nodes x
-# and c carry these names from their labels in layout/tdac_array.py.
-MSB_FLAT = "xb7_xa_xa_xa_xa_xa_xa_xa"
 HOLD = 100e-9                            # time at each code (s)
 RAMP = 1e-9                              # code source's move between codes (s)
 CHECK = (0, 127, 128, 255)               # codes also solved as operating points
@@ -119,8 +113,7 @@ def main(includes=()):
     """includes: SPICE files that the session reads after $SIGNOFF_NETLIST (the other blocks'
     schematics, where the configuration lists the array alone)."""
     vdd, temp = corner()
-    with open(env("SIGNOFF_NETLIST")) as f:
-        flat = f"{MSB_FLAT}_x" in f.read()
+    flat = array_is_drawn()
     s = Session("sweep", circuit(vdd), includes=includes)
     try:
         k, v8 = replay(s, vdd, temp, tester_state, run_state)
@@ -156,6 +149,4 @@ def main(includes=()):
 
 
 if __name__ == "__main__":
-    # each argument is one more SPICE file from the project's root: signoff/tdac.toml passes the
-    # array's schematic (signoff/pending, sweep-extracted)
-    run(lambda: main(includes=[os.path.join(ROOT, p) for p in sys.argv[1:]]), "sweep")
+    run(lambda: main(includes=argv_includes()), "sweep")

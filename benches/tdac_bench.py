@@ -50,6 +50,23 @@ XML2 co2 co2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 """
 
 
+# One MSB unit of the drawn array: its x and c carry these labels (layout/tdac_array.py), so the
+# flat extracted netlist names them xb7_xa_..._x and _c where the schematic has xb7.xa....x.
+MSB_FLAT = "xb7_xa_xa_xa_xa_xa_xa_xa"
+
+
+def array_is_drawn():
+    """True when $SIGNOFF_NETLIST holds the drawn array (flat, extracted), not its schematic."""
+    with open(env("SIGNOFF_NETLIST")) as f:
+        return f"{MSB_FLAT}_x" in f.read()
+
+
+def argv_includes():
+    """SPICE files named on the bench's command line, from the project's root (signoff/tdac.toml
+    passes the array's schematic to the benches that must not read its extraction)."""
+    return [os.path.join(ROOT, p) for p in sys.argv[1:]]
+
+
 def corner():
     """The run's corner as signoff sets it: (vdd in V, temperature in C)."""
     try:

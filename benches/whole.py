@@ -21,9 +21,9 @@ and normal mode follow in the same session: a reset, then 20 updates, each code 
 """
 import os
 
-from tdac_bench import (alter_pwl, COMPARATOR_AND_PAD, CORE, corner, env, replay, report, ROOT,
-                        run, Session, SpiceError, T_SETTLE, TESTER_VDD, transient, update_start,
-                        update_waves)
+from tdac_bench import (alter_pwl, array_is_drawn, COMPARATOR_AND_PAD, CORE, corner, MSB_FLAT,
+                        replay, report, ROOT, run, Session, SpiceError, T_SETTLE, TESTER_VDD,
+                        transient, update_start, update_waves)
 from tools.measure import mean_power_uw, samples_at, track_err_lsb
 
 LOGIC = os.path.join(ROOT, "build", "logic", "tdac_ctrl.spice")
@@ -31,15 +31,11 @@ CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
                      "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 LOGIC_PINS = [f"code_in{k}" for k in range(8)] + ["sample_in", "test_en", "tclk", "rst_n"]
 MSB = "xcore.xarr.xb7.xa.xa.xa.xa.xa.xa.xa"
-# The drawn array is flat: the same unit's x and c carry labels (layout/tdac_array.py).
-MSB_FLAT = "xcore.xarr.xb7_xa_xa_xa_xa_xa_xa_xa"
-
-
 def msb_nodes():
     """v() names of one MSB unit's source drain and common node, schematic or extracted."""
-    with open(env("SIGNOFF_NETLIST")) as f:
-        flat = "xb7_xa_xa_xa_xa_xa_xa_xa_x" in f.read()
-    return (f"v({MSB_FLAT}_x)", f"v({MSB_FLAT}_c)") if flat else (f"v({MSB}.x)", f"v({MSB}.c)")
+    if array_is_drawn():
+        return f"v(xcore.xarr.{MSB_FLAT}_x)", f"v(xcore.xarr.{MSB_FLAT}_c)"
+    return f"v({MSB}.x)", f"v({MSB}.c)"
 # full-scale, major-carry (127/128, 63/64, 191/192) and 1-LSB steps; codes 0 and 255 for the line
 CODES = [0, 255, 0, 127, 128, 127, 128, 129, 255, 254, 255, 0, 1, 0, 64, 63, 192, 191, 255, 0]
 
