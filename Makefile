@@ -3,6 +3,8 @@
 #   make test     the product code's tests, then signoff run on each configuration in signoff/
 #   make logic    tdac_ctrl synthesised to sky130_fd_sc_hd and written as a SPICE netlist
 #   make layout   the drawn array, build/gds/tdac_array.gds (layout/tdac_array.py, klayout.db)
+#   make logic-bench  the logic's self-checking bench and reset test around the model (Icarus)
+#   make flow     tdac_ctrl through the stock OpenROAD flow, sky130hd, slow and fast (flow/run.sh)
 # Longer runs, recorded under runs/ when made:
 #   make bench B=settle C=ss_cold   one bench at one corner, no mismatch
 #   make crossings                  the crossings of the specification's ranges, once, outside CI:
@@ -16,7 +18,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main logic layout test pytest signoff bench crossings atest-offset clean
+.PHONY: all main logic logic-bench flow layout test pytest signoff bench crossings atest-offset clean
 
 all: main
 
@@ -25,6 +27,12 @@ logic: build/logic/tdac_ctrl.spice
 build/logic/tdac_ctrl.spice: rtl/tdac_ctrl.sv rtl/synth.tcl rtl/spice_ports.py
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl
+
+logic-bench:
+	signoff sim signoff/tdac.toml logic --out build/logic-bench
+
+flow:
+	bash flow/run.sh
 
 layout: build/gds/tdac_array.gds
 

@@ -270,3 +270,11 @@ said), its cause, and the fix. Newest last.
    and at ff_hot the sources keep 0.11 V (budget 0.06 V), where the kick grows: whole at ff_hot
    0.30 -> 0.44 LSB (limit 1.0; runs/settle.md). Mixes of a shorter diode and a smaller
    resistor (0.42/1.5 with 60 um, 0.42/1.8 with 40 um) left the cold Cgd at 2.7-3.5 fF.
+
+## Test logic (rtl/tdac_ctrl.sv, flow/)
+
+37. **The flow's slow corner was not the slowest.** The first flow run timed ss 100 C 1.60 V as
+   its slow corner and met setup by 0.09 ns. OpenSTA on the same routed netlist with ss -40 C
+   1.60 V gave -0.21 ns: at 1.60 V the kit's cells are slower cold than hot. Fix: the slow
+   corner is ss -40 C 1.60 V, the specification's ss_cold (flow/config.mk); setup 0.12 ns there
+   and 0.33 ns at ss 100 C on the re-routed logic (runs/flow.md).
