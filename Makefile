@@ -9,6 +9,8 @@
 #                                   crossings/tdac_crossings.toml, recorded in runs/crossings.md
 #   make atest-offset               after a circuit change: the ATEST-to-held offset that
 #                                   tools/trim.py subtracts, measured at tt, into tools/atest_offset.toml
+#   make plots                      the datasheet's plots: benches under build/plots/, then
+#                                   doc/plots.py writes doc/img/*.png (outside CI; doc/plots.md)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -16,7 +18,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main logic layout test pytest signoff bench crossings atest-offset clean
+.PHONY: all main logic layout test pytest signoff bench crossings atest-offset plots clean
 
 all: main
 
@@ -64,6 +66,30 @@ crossings:
 atest-offset:
 	-signoff sim signoff/tdac.toml atest_offset --corner tt --samples 0 --out build/atest_offset
 	cp build/atest_offset/spec/atest_offset/tt/atest_offset.toml tools/atest_offset.toml
+
+# The datasheet's plots. Each bench at its row's corner, two ngspice runs at a time: the sweep on
+# PLOT_DIES fixed-seed dies and the nominal one at ss_cold (the worst die is plotted), fs at five
+# temperatures and three supplies at tt (trim picked at 27 C), settle at ss_cold, droop at ff_hot.
+# signoff sim exits 1 when a row misses (fs at -40 C is outside the 27 C row, settle_hot_lowv is
+# listed), so its status is not the test: a run that failed leaves no figures or waveform, and
+# doc/plots.py fails on that folder. The sweep's levels.txt comes with the sweep bench.
+PLOTS := build/plots
+PLOT_DIES ?= 4
+FS_TEMPS := -40 -10 27 55 85
+FS_RUNS := $(foreach t,$(FS_TEMPS),$(foreach v,1.62 1.8 1.98,$(PLOTS)/fs_temp/spec/fs/tt_temp_$(t).0_vdd_$(v)))
+plots: layout
+	mkdir -p $(PLOTS)
+	-signoff sim signoff/tdac.toml sweep --corner ss_cold --samples $(PLOT_DIES) -j 2 --out $(PLOTS)/sweep
+	-signoff sim signoff/tdac.toml fs --corner tt --samples 0 --at temp=$(subst $() ,$(comma),$(FS_TEMPS)) \
+		-j 2 --out $(PLOTS)/fs_temp
+	-signoff sim signoff/tdac.toml settle --corner ss_cold --samples 0 -j 2 --out $(PLOTS)/settle
+	-signoff sim signoff/tdac.toml droop --corner ff_hot --samples 0 --out $(PLOTS)/droop
+	$(PYTHON_EXE) doc/plots.py --render-layout build/gds/tdac_array.gds $(PLOTS)/layout
+	$(PYTHON) doc/plots.py --out doc/img --sweep $(PLOTS)/sweep/spec/sweep/*/ \
+		--fs $(FS_RUNS) --settle $(PLOTS)/settle/spec/settle/ss_cold \
+		--droop $(PLOTS)/droop/spec/droop/ff_hot --layout $(PLOTS)/layout
+
+comma := ,
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,1 @@
+* test case for doc/plots.py's tests: no circuit; the sweep reads the array's schematic
