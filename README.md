@@ -38,7 +38,7 @@ measures at its corner, in one ngspice session (benches/tdac_bench.py).
 | signoff/ | tdac.limits.toml and tdac_array.limits.toml (the locked rows), tdac.toml and tdac_array.toml (this project's configurations), pending |
 | crossings/ | the configuration of the crossings of the specification's ranges (`make crossings`, outside CI) |
 | tests/ | pytest tests of tools/ and the benches' session; tests/faults/ the planted faults |
-| doc/ | design_review.rst (the review table: each finding, its run and result), failures.md (design failures, cause and fix) |
+| doc/ | datasheet.md (first draft), design_review.rst (the review table: each finding, its run and result), failures.md (design failures, cause and fix), plots.py and img/ (the datasheet's plots from bench runs, `make plots`; plots.md names the runs) |
 | runs/ | bench times and memory, CI's total, the crossings, the settling attempts |
 
 ## Sign-off

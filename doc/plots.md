@@ -1,0 +1,29 @@
+# The datasheet's plots
+
+doc/plots.py makes the PNGs in doc/img/ from benches' run folders (`make plots` runs the benches
+under build/plots/, two ngspice runs at a time, then the script). Each PNG's title names its run
+folder and its view. The committed PNGs were made on 2026-12-22 from the runs below, on the
+files of commit 5b1399f (the circuits are those of that commit); the run folders are not
+committed (build/ is not).
+
+| PNG | Run (`signoff sim signoff/tdac.toml ...`) | Folder read | View | Figures it shows |
+|---|---|---|---|---|
+| img/settle.png | `settle --corner ss_cold --samples 0 --out build/plots/settle` | build/plots/settle/spec/settle/ss_cold | tdac_array extracted, the other blocks schematic | err_lsb_0_255 = 0.361 LSB, trim 3 |
+| img/droop.png | `droop --corner ff_hot --samples 0 --out build/plots/droop` | build/plots/droop/spec/droop/ff_hot | extracted array, other blocks schematic | droop_lsb = 0.026 LSB, trim 14 |
+| img/fs_temp.png | `fs --corner tt --samples 0 --at temp=-40,-10,27,55,85 -j 2 --out build/plots/fs_temp` | build/plots/fs_temp/spec/fs/tt_temp_*_vdd_* (15 runs) | extracted array, other blocks schematic | fs_err_pct -3.19 .. +2.68%, trim 8 (picked at 27 C) |
+| img/layout.png | `make layout`, then `$PYTHON_EXE doc/plots.py --render-layout build/gds/tdac_array.gds build/plots/layout` | build/plots/layout | drawn layout (GDS of layout/tdac_array.py) | 107.8 x 311.8 um |
+| img/dnl_inl.png | not made yet | | | |
+
+**DNL and INL (dnl_inl.png).** The script picks, among the sweep run folders it is given, the die
+with the largest DNL, from each folder's levels.txt (code 0..255 and the static level of IOUT),
+through tools/measure.py's dnl_inl. benches/sweep.py does not write levels.txt yet, so `make
+plots` stops there with "levels.txt: No such file or directory" until it does. The plot was tried
+on tests/cases/sweep_die/levels.txt, a test input (one 1.5 LSB step at 127 -> 128, made by
+tests/test_plots.py), which is not a run and gives no committed PNG.
+
+Commands, from the project's root:
+
+    make plots                         # the benches above (the sweep on PLOT_DIES=4 dies and the
+                                       # nominal one at ss_cold), then every PNG
+    python3 doc/plots.py --out doc/img --settle DIR --droop DIR --fs DIR... --sweep DIR... --layout RAWDIR
+    $PYTHON_EXE doc/plots.py --render-layout build/gds/tdac_array.gds RAWDIR    # the klayout step
