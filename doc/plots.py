@@ -357,23 +357,29 @@ def main(argv):
     ap.add_argument("--layout")
     ap.add_argument("--render-layout", nargs=2, metavar=("GDS", "RAWDIR"))
     a = ap.parse_args(argv)
-    try:
-        if a.render_layout:
+    if a.render_layout:
+        try:
             render_layout(*a.render_layout)
-            return 0
-        jobs = [(a.sweep, plot_dnl_inl, "dnl_inl.png"), (a.settle, plot_settle, "settle.png"),
-                (a.droop, plot_droop, "droop.png"), (a.fs, plot_fs_temp, "fs_temp.png"),
-                (a.layout, plot_layout, "layout.png")]
-        jobs = [j for j in jobs if j[0]]
-        if not jobs:
-            raise ValueError("no run folders given")
-        os.makedirs(a.out, exist_ok=True)
-        for given, plot, name in jobs:
-            plot(given, os.path.join(a.out, name))
-    except (ValueError, KeyError) as e:
-        print(f"plots: {e}", file=sys.stderr)
+        except ValueError as e:
+            print(f"plots: {e}", file=sys.stderr)
+            return 1
+        return 0
+    jobs = [(a.sweep, plot_dnl_inl, "dnl_inl.png"), (a.settle, plot_settle, "settle.png"),
+            (a.droop, plot_droop, "droop.png"), (a.fs, plot_fs_temp, "fs_temp.png"),
+            (a.layout, plot_layout, "layout.png")]
+    jobs = [j for j in jobs if j[0]]
+    if not jobs:
+        print("plots: no run folders given", file=sys.stderr)
         return 1
-    return 0
+    os.makedirs(a.out, exist_ok=True)
+    failed = 0
+    for given, plot, name in jobs:   # every plot that can be made is; any that can't fails the run
+        try:
+            plot(given, os.path.join(a.out, name))
+        except (ValueError, KeyError) as e:
+            print(f"plots: {name} not made: {e}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

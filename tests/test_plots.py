@@ -141,3 +141,11 @@ def test_read_wave(tmp_path):
             plots.read_wave(str(tmp_path), "w.txt", ["v(vhold)"])
     with pytest.raises(ValueError):
         plots.read_wave(str(tmp_path), "none.txt", ["v(vhold)"])
+
+
+def test_cli_fails_on_missing_folders(tmp_path):
+    out = tmp_path / "img"
+    assert plots.main(["--out", str(out), "--sweep", str(tmp_path / "none"),
+                       "--fs", str(tmp_path / "none")]) == 1
+    assert not out.exists() or not any(out.iterdir())
+    assert plots.main(["--out", str(out)]) == 1

@@ -17,7 +17,9 @@ committed (build/ is not).
 **DNL and INL (dnl_inl.png).** The script picks, among the sweep run folders it is given, the die
 with the largest DNL, from each folder's levels.txt (code 0..255 and the static level of IOUT),
 through tools/measure.py's dnl_inl. benches/sweep.py does not write levels.txt yet, so `make
-plots` stops there with "levels.txt: No such file or directory" until it does. The plot was tried
+plots` makes the other four PNGs and then fails with "dnl_inl.png not made: ... levels.txt: No
+such file or directory" until it does (run once on 2026-12-22: 7 min 38 s wall on two cores,
+the four PNGs the same bytes as the committed ones). The plot was tried
 on tests/cases/sweep_die/levels.txt, a test input (one 1.5 LSB step at 127 -> 128, made by
 tests/test_plots.py), which is not a run and gives no committed PNG.
 
