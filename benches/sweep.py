@@ -25,7 +25,9 @@ same tables was tried first: ngspice fell into gmin stepping at a third of its p
 took 5-11 minutes; doc/failures.md.)
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
-from tdac_bench import (argv_includes, array_is_drawn, COMPARATOR_AND_PAD, corner, MSB_FLAT,
+import os
+
+from tdac_bench import (argv_includes, env, array_is_drawn, COMPARATOR_AND_PAD, corner, MSB_FLAT,
                         replay, report, run, Session, SpiceError)
 from tools.measure import dnl_inl, samples_at
 
@@ -145,6 +147,10 @@ def main(includes=()):
     v = samples_at(t, data[:, 1], reads)
     check_uv = max(abs(v[c] - ops[c]) for c in CHECK) * 1e6
     dnl, inl, _, _ = dnl_inl(v)
+    with open(os.path.join(env("SIGNOFF_DIR"), "levels.txt"), "w") as f:
+        f.write("# static level of IOUT at each code (V), read from the sweep's transient\n"
+                "code level\n")
+        f.writelines(f"{c} {x:.9g}\n" for c, x in enumerate(v))
     report(dnl_lsb=dnl, inl_lsb=inl, static_check_uv=check_uv, trim_code=k, v_atest_trim8=v8, **op)
 
 

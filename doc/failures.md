@@ -130,6 +130,14 @@ said), its cause, and the fix. Newest last.
     fault, and changing its length would move the source margin of item 6. A DC sweep (~9 iterations
     a point where it converges, against ~130 a code for the stepped transient) waits for this (item
     21).
+    (g) Again on the extracted array in the sweep's circuit (tt, gates from the bench's tables):
+    a DC sweep of the code took 331 Newton iterations a code, 203 of 255 codes in gmin stepping, at
+    ~4 ms an iteration (6 min a die); with itl2 = 400, with half-code steps, with the gates moving
+    only between a half and a whole code (so that ngspice's predictor starts each code from the
+    last one's solution), with the sample switch closed, and as one `op` a code from ngspice's own
+    start, 40-80% of the codes still fell into gmin stepping. A source that drives nothing, swept
+    with the code fixed, needed none (288 iterations for the operating point and 11 points). So
+    the sweep stays a stepped transient: 4 min 25 s a die on the extracted array.
 21. **The sweep through the bit drivers needs 100 ns a code.** Seen (tt, no mismatch, against a
     sweep of 100 ns a code): 50 ns a code read codes 160-255 up to 1.1 mV off (DNL 0.27 LSB where
     the 100 ns sweep gives 0.001 LSB); a Gray-code order, one bit changing a step, with 20 ns holds
