@@ -47,8 +47,15 @@ main: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration side by side (the drawn array's three sweeps overlap tdac's runs), each
+# into its own log, printed whole once both end; fails if any run fails or prints no verdict.
 signoff: logic layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build; pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	  status=0; for p in $$pids; do wait $$p || status=1; done; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	    cat build/signoff-$$n.log; tail -n 1 build/signoff-$$n.log | grep -q '^SIGNOFF ' || status=1; done; \
+	  exit $$status
 
 test: pytest signoff
 
