@@ -40,6 +40,7 @@ The decks ctrl_smoke and sh_pedestal are transients that keep every vector; thei
 | Bench | Config, corner | Wall | Peak memory | Note |
 |---|---|---|---|---|
 | array_sweep | tdac_array.toml, each corner | ~11.5 min | ~1.07 GB | the sweep of this page on the extracted array, drivers through tdac_drv |
+| sweep | tdac.toml, tt, no mismatch (switch gates from the bench's tables) | 4 min 25 s | 856 MB | 2026-12-22, load average 3-4.8 on 8 cores; DNL 0.0019, INL 0.030 LSB, static_check 52 uV |
 | settle | tdac.toml, ss_cold and ss_cold at 85 C side by side | 2 min 48 s | not measured | 2.3x the schematic's CPU time |
 | drc, lvs, pex, the fault | tdac_array.toml | 9-14 s, 5-7 s, 5-7 s, 6-11 s | not measured | |
 
