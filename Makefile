@@ -9,6 +9,8 @@
 #                                   crossings/tdac_crossings.toml, recorded in runs/crossings.md
 #   make atest-offset               after a circuit change: the ATEST-to-held offset that
 #                                   tools/trim.py subtracts, measured at tt, into tools/atest_offset.toml
+#   make model-mc                   DNL and INL of the model's equations over 1,000 mismatch dies a
+#                                   corner, into runs/model_mc.md
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -16,7 +18,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main logic layout test pytest signoff bench crossings atest-offset clean
+.PHONY: all main logic layout test pytest signoff bench crossings atest-offset model-mc clean
 
 all: main
 
@@ -64,6 +66,18 @@ crossings:
 atest-offset:
 	-signoff sim signoff/tdac.toml atest_offset --corner tt --samples 0 --out build/atest_offset
 	cp build/atest_offset/spec/atest_offset/tt/atest_offset.toml tools/atest_offset.toml
+
+# The unit spread from MC_SAMPLES fixed-seed block dies a corner (bench model_bits: the bits of
+# the extracted array, trimmed), then tools/model_mc.py: 1,000 dies a corner (fixed seeds).
+MC_SAMPLES ?= 12
+MC_CORNERS ?= tt,ss_cold,ff_hot
+MC_JOBS ?= 3
+MC_RUN = signoff sim signoff/tdac.toml model_bits --corner $(MC_CORNERS) --samples $(MC_SAMPLES) \
+	-j $(MC_JOBS) --out build/model_mc
+model-mc: layout
+	rm -rf build/model_mc
+	$(MC_RUN)
+	$(PYTHON) tools/model_mc.py build/model_mc runs/model_mc.md "$(subst ,,$(MC_RUN))"
 
 clean:
 	rm -rf build spec

@@ -101,8 +101,14 @@ def alter_pwl(s, source, points, vdd, start=0):
     s.cmd(f"alter @{source}[pwl] = [ {flat} ]")
 
 
-def circuit(vdd, waves=None, extra=""):
-    """The core with its drives and loads. waves: pin -> [(time, 0/1), ...] for a transient."""
+XCORE = ("Xcore vdd 0 iref t0 t1 t2 t3 d0 d1 d2 d3 d4 d5 d6 d7 phi muxen vhold atest "
+         "tdac_core")
+
+
+def circuit(vdd, waves=None, extra="", dut=XCORE):
+    """The core with its drives and loads. waves: pin -> [(time, 0/1), ...] for a transient.
+    dut: what the drives and loads connect to (tdac_core unless a bench wires the blocks itself,
+    on the same node names)."""
     waves = waves or {}
     lines = ["Vsup vdd 0 {vdd}".replace("{vdd}", repr(vdd)),
              "Iref vdd iref 10u", "Rref iref 0 100meg"]
@@ -111,8 +117,7 @@ def circuit(vdd, waves=None, extra=""):
     for p in PINS:
         body = pwl(waves[p], vdd) if p in waves else "0"
         lines += [f"Vw{p} {p}w 0 {body}", f"Vo{p} {p}s {p}w 0", f"R{p} {p}s {p} 1k"]
-    lines.append("Xcore vdd 0 iref t0 t1 t2 t3 d0 d1 d2 d3 d4 d5 d6 d7 phi muxen vhold atest "
-                 "tdac_core")
+    lines.append(dut)
     return "\n".join(lines) + "\n" + COMPARATOR_AND_PAD + extra
 
 
