@@ -1,9 +1,8 @@
 """model: the real-number model (model/tdac_model.sv) against the transistors, all 256 codes, at 5 MHz.
 
 Row: model (tt). Prints max_err_lsb (worst abs(model - transistors) of the held level over the 256
-codes, in the LSB of tools/measure.py), peak_code (the code where it is worst), trim_code and
-v_atest_trim8 (the tester's pick and reading on the block fixture), and the worst of the segments'
-trim codes and readings (seg_trim_min, seg_trim_max).
+codes, in the LSB of tools/measure.py), peak_code (the code where it is worst) and trim_code (the
+tester's pick, which the block fixture and every segment must agree on; the model runs at it).
 
 Three parts, each its own process in its own folder under $SIGNOFF_DIR, at most JOBS at once:
 - params: the blocks (tdac_ref, tdac_drv, tdac_array, tdac_load, tdac_sh, tdac_mux) in one ngspice
@@ -320,7 +319,7 @@ def run_bits():
 
 
 # --- the model in Icarus ---
-def run_model(params, folder):
+def run_model(params, folder, trim):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SpiceError(f"{tool} is not on PATH")
@@ -329,7 +328,7 @@ def run_model(params, folder):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise SpiceError(f"iverilog failed: {build.stderr.strip()}")
-    sim = subprocess.run(["vvp", "-n", exe, f"+params={params}", f"+trim={mf.read_params(params)['trim_code']:.0f}"],
+    sim = subprocess.run(["vvp", "-n", exe, f"+params={params}", f"+trim={trim}"],
                          capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "vvp.log"), "w") as f:
         f.write(sim.stdout + sim.stderr)
@@ -382,22 +381,24 @@ def main():
     top = env_dir()
     params = os.path.join(top, "tdac_model.params")
     shutil.copy(os.path.join(folders["params"], "tdac_model.params"), params)
-    model = run_model(params, top)
     trans = np.full(256, np.nan)
-    trims = []
+    trims = {int(mf.read_params(params)["trim_code"])}
     for n in range(SEGMENTS):
         seg = mf.read_segment(os.path.join(folders[f"seg{n}"], "held.txt"))
-        trims.append(seg["trim"])
+        trims.add(seg["trim"])
         for c, h in zip(seg["codes"], seg["held"]):
             trans[c] = h
+    if len(trims) != 1:
+        raise SpiceError(f"the tester's pick differs between the block fixture and the segments: "
+                         f"{sorted(trims)}")
+    trim = trims.pop()
+    model = run_model(params, top, trim)
     err, code = mf.max_err_lsb(model, trans)
     with open(os.path.join(top, "held.csv"), "w") as f:
         f.write("code,model_v,transistors_v,err_lsb\n")
         for c in range(256):
             f.write(f"{c},{model[c]:.9f},{trans[c]:.9f},{(model[c] - trans[c]) / mf.LSB_V:.5f}\n")
-    p = mf.read_params(params)
-    report(max_err_lsb=err, peak_code=code, trim_code=p["trim_code"], seg_trim_min=min(trims),
-           seg_trim_max=max(trims))
+    report(max_err_lsb=err, peak_code=code, trim_code=trim)
 
 
 if __name__ == "__main__":

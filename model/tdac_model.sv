@@ -19,7 +19,8 @@ module tdac_model (
     output real        VHOLD,  // held level on C_H (V)
     output real        ATEST   // test pad (V): VDAC through the mux when MUXEN = 1
 );
-    // 50 ps: a thirtieth of the shortest time constant (r_on c_h ~ 1.5 ns)
+    // 50 ps: under the shortest time constant (r_on c_h, ~0.3 ns at tt); each update is exact
+    // for its own node, so the step only sets how finely the node and C_H trade charge
     parameter real STEP = 0.05;
     localparam real DT = STEP * 1e-9;   // s
 

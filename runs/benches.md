@@ -52,6 +52,25 @@ big steps across the drivers' flips change the charge that the bias lines take).
 nodesets written by a first process (the same die on reload) took ~24 iterations a point at ~60-90
 ms each (a DC point re-orders the matrix): no faster.
 
+## The model bench (benches/model.py), 2026-12-22, same shared machine
+
+`TDAC_MODEL_JOBS=3 /usr/bin/time -v signoff sim signoff/tdac.toml model --corner tt --samples 0
+--out build/m1`, the extracted array (`make layout` first), three processes side by side (load
+average 4-7 on 8 cores from other workers).
+
+| Run | Wall | CPU (user) | Peak memory | Figure |
+|---|---|---|---|---|
+| model, tt (build/m1) | 7 min 24 s | 1,253 s (~21 core-minutes) | 940 MB (one ngspice run) | max_err_lsb 0.0909 at code 122 |
+| model, tt, fault bits_crossed applied to a copy in /tmp, 2 processes | 13 min 16 s | | 937 MB | max_err_lsb 63.88 at code 78 (row missed, exit status 1) |
+
+Parts: the parameter session (replay, 9 DC sweeps, 16 trim operating points, 9 AC points, 2 DC
+sweeps of the leakage, one 1.2 us transient; every operating point goes through dynamic gmin
+stepping, as finding E describes) 2 min 30 s;
+each segment (replay, 34 updates = 6.8 us of transient, KLU) 2 min 5 s - 2 min 30 s; the Icarus
+model ~11 s. With the bench's default of 8 processes (CI's 8 cores) the parameter session and 7
+segments start together and the eighth follows: ~5 min wall, the same ~21 core-minutes. The
+planted fault reruns the row: another ~21 core-minutes in CI.
+
 ## CI's core-minutes (estimate)
 
 Runs of a bench = corners x `at` points x samples of the rows that use it (signoff/tdac.toml and the
