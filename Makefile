@@ -77,7 +77,7 @@ MC_RUN = signoff sim signoff/tdac.toml model_bits --corner $(MC_CORNERS) --sampl
 model-mc: layout
 	rm -rf build/model_mc
 	$(MC_RUN)
-	$(PYTHON) tools/model_mc.py build/model_mc runs/model_mc.md "$(subst ,,$(MC_RUN))"
+	$(PYTHON) tools/model_mc.py build/model_mc runs/model_mc.md "make model-mc: $(MC_RUN) (the extracted array), then tools/model_mc.py"
 
 clean:
 	rm -rf build spec

@@ -108,15 +108,16 @@ def report(folder, what):
         if corner not in run:
             continue
         dies = [p for _, _, p in run[corner]]
-        seeds = sorted({s for _, s, _ in run[corner]})
+        seeds = sorted({s for _, s, _ in run[corner]}, key=lambda x: (len(x), x))
         if len(dies) < 3:
             raise ValueError(f"{corner}: {len(dies)} block dies, need at least 3")
         sig = unit_sigma([[d[f"i_bit{k}"] for k in range(8)] for d in dies])
         p = nominal(dies)
         dnl, inl = mc(p, sig, DIES, SEED + n)
         own = np.array([dnl_inl(levels(d))[:2] for d in dies])
+        over = (int(np.sum(dnl > 0.5)), int(np.sum(dnl > 0.8)), int(np.sum(inl > 1.0)))
         rows.append((corner, len(dies), sig, stats(dnl), stats(inl), stats(own[:, 0]),
-                     stats(own[:, 1]), seeds, SEED + n))
+                     stats(own[:, 1]), seeds, SEED + n, over))
     if not rows:
         raise ValueError(f"none of the corners {CORNERS} under {folder}")
     lines += ["# DNL and INL over 1,000 mismatch dies, from the model's equations",
@@ -136,12 +137,13 @@ def report(folder, what):
               "transients; held-level effects (pedestal, settling) are linear or absent here.",
               "",
               "| Corner | Block dies (signoff seeds) | sigma_u | MC seed | DNL mean / sigma / worst "
-              "(LSB) | INL mean / sigma / worst (LSB) | Block dies: DNL worst, INL worst (LSB) |",
-              "|---|---|---|---|---|---|---|"]
-    for c, n, sig, d, i, od, oi, seeds, seed in rows:
+              "(LSB) | INL mean / sigma / worst (LSB) | Dies of 1,000 with DNL > 0.5, DNL > 0.8, "
+              "INL > 1.0 | Block dies: DNL worst, INL worst (LSB) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for c, n, sig, d, i, od, oi, seeds, seed, over in rows:
         lines.append(f"| {c} | {n} ({', '.join(seeds)}) | {100 * sig:.3f}% | {seed} | "
                      f"{d[0]:.3f} / {d[1]:.3f} / {d[2]:.3f} | {i[0]:.3f} / {i[1]:.3f} / {i[2]:.3f} "
-                     f"| {od[2]:.3f}, {oi[2]:.3f} |")
+                     f"| {over[0]}, {over[1]}, {over[2]} | {od[2]:.3f}, {oi[2]:.3f} |")
     missing = [c for c in CORNERS if c not in run]
     if missing:
         lines += ["", f"Not run: {', '.join(missing)}."]

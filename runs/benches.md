@@ -71,6 +71,10 @@ model ~11 s. With the bench's default of 8 processes (CI's 8 cores) the paramete
 segments start together and the eighth follows: ~5 min wall, the same ~21 core-minutes. The
 planted fault reruns the row: another ~21 core-minutes in CI.
 
+`make model-mc` (12 fixed-seed dies of bench model_bits at each of tt, ss_cold and ff_hot, 3 side
+by side, then tools/model_mc.py): 13 min 31 s wall, 2,365 s CPU, 917 MB peak (one ngspice run);
+~66 s a die. Outside CI; its result is runs/model_mc.md.
+
 ## CI's core-minutes (estimate)
 
 Runs of a bench = corners x `at` points x samples of the rows that use it (signoff/tdac.toml and the
