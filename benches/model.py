@@ -174,7 +174,9 @@ V_REF = 0.5
 F_C = 10e6        # capacitances: the admittance's imaginary part is C's alone at any frequency;
                   # 10 MHz keeps it far above the conductances' (2 pi f C ~ 30 uS for 0.5 pF)
 F_R = 1e3         # resistances: far below every pole
-PED_CODES = [16, 96, 176, 240]
+# eight levels over the range: the pedestal bends with the level (the nfet and pfet halves' charges
+# trade places), so the model's line is fitted over all of it
+PED_CODES = [16, 48, 80, 112, 144, 176, 208, 240]
 T_PED = 300e-9    # one pedestal level: PHI high from 20 ns to 250 ns, read 1 ns before and 25 ns
                   # after it falls
 
