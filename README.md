@@ -74,7 +74,7 @@ are estimates. Each names its run. "CI" is the signoff run of commit 69c922b in 
 | full-scale drift at -40 / 85 C with the 27 C trim (reported) | -3.2% / +2.7% (tt) | tt | fs, sim |
 | settling at the end of the sample phase (<= 0.5 LSB) | 0.44 LSB (0 -> 255) | ss_cold | settle, CI (array not yet extracted) |
 | hold droop over 200 ns (<= 0.25 LSB) | 0.017 LSB | ff_hot | droop, CI |
-| model against transistors, held level, 256 codes at 5 MHz (<= 0.25 LSB) | 0.091 LSB (code 122) | tt | model, sim (build/m1; model from block runs, transistors with the extracted array) |
+| model against transistors, held level, 256 codes at 5 MHz (<= 0.25 LSB) | 0.103 LSB (code 35) | tt | model, sim (build/m2; model from block runs, transistors with the extracted array) |
 | DNL / INL of the model's equations, 1,000 mismatch dies a corner (reported; no row) | worst 0.66 / 0.36 LSB, mean 0.19 / 0.15 (ss_cold); 4 of 1,000 dies over DNL 0.5, none over 0.8 | tt, ss_cold, ff_hot | make model-mc (model; unit spread from 12 block dies a corner with the extracted array), runs/model_mc.md |
 | trim span g(0) <= 0.82, g(15) >= 1.18; steps <= 2.5% | 0.819, 1.182; largest 2.488% | tt | trim, CI (project rows) |
 | trim.py's prediction of each trim level | within 0.025% | tt | trim, CI (project row, <= 0.25%) |

@@ -55,13 +55,23 @@ ms each (a DC point re-orders the matrix): no faster.
 ## The model bench (benches/model.py), 2026-12-22, same shared machine
 
 `TDAC_MODEL_JOBS=3 /usr/bin/time -v signoff sim signoff/tdac.toml model --corner tt --samples 0
---out build/m1`, the extracted array (`make layout` first), three processes side by side (load
+--out build/m1` (and build/m2), the extracted array (`make layout` first), three processes side by side (load
 average 4-7 on 8 cores from other workers).
 
 | Run | Wall | CPU (user) | Peak memory | Figure |
 |---|---|---|---|---|
-| model, tt (build/m1) | 7 min 24 s | 1,253 s (~21 core-minutes) | 940 MB (one ngspice run) | max_err_lsb 0.0909 at code 122 |
-| model, tt, fault bits_crossed applied to a copy in /tmp, 2 processes | 13 min 16 s | | 937 MB | max_err_lsb 63.88 at code 78 (row missed, exit status 1) |
+| model, tt (build/m1, pedestal fitted over 4 levels) | 7 min 24 s | 1,253 s (~21 core-minutes) | 940 MB (one ngspice run) | max_err_lsb 0.0909 at code 122 |
+| model, tt (build/m2, the committed bench: pedestal over 8 levels) | 6 min 43 s | 1,126 s (~19 core-minutes) | 940 MB | max_err_lsb 0.1032 at code 35; mean abs error 0.042 LSB |
+| model, tt, fault bits_crossed applied to a copy in /tmp, 2 processes (bench of build/m1) | 13 min 16 s | | 937 MB | max_err_lsb 63.88 at code 78 (row missed, exit status 1) |
+| the same with the committed bench (copy of commit e29eaef in /tmp), 3 processes | 7 min 14 s | | 940 MB | max_err_lsb 63.85 at code 135 (row missed, exit status 1) |
+
+Where the error comes from (build/m1 and m2): the settled DAC node agrees with the model's static
+level to 47 uV (0.012 LSB) at every code; what is left is the held level's step at PHI's fall. On the
+transistors it moves between -0.68 and +0.12 mV from code to code, and the model's law,
+ped_a + ped_b VHOLD fitted on the block fixture, follows only its trend. The fixture, where the
+code stays put across the fall, reads a different step at some levels (-0.10 mV at 0.31 V against
+-0.42 mV at code 80 in the core's run), so part of it may come with the code change 5 ns after the
+switch opens; that was not tested.
 
 Parts: the parameter session (replay, 9 DC sweeps, 16 trim operating points, 9 AC points, 2 DC
 sweeps of the leakage, one 1.2 us transient; every operating point goes through dynamic gmin
