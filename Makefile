@@ -13,6 +13,8 @@
 #                                   tools/trim.py subtracts, measured at tt, into tools/atest_offset.toml
 #   make plots                      the datasheet's plots: benches under build/plots/, then
 #                                   doc/plots.py writes doc/img/*.png (outside CI; doc/plots.md)
+#   make model-mc                   DNL and INL of the model's equations over 1,000 mismatch dies a
+#                                   corner, into runs/model_mc.md
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -20,7 +22,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main logic logic-bench flow layout test pytest signoff bench crossings atest-offset plots clean
+.PHONY: all main logic logic-bench flow layout test pytest signoff bench crossings atest-offset plots model-mc clean
 
 all: main
 
@@ -105,6 +107,17 @@ plots: layout
 		--droop $(PLOTS)/droop/spec/droop/ff_hot --layout $(PLOTS)/layout
 
 comma := ,
+# The unit spread from MC_SAMPLES fixed-seed block dies a corner (bench model_bits: the bits of
+# the extracted array, trimmed), then tools/model_mc.py: 1,000 dies a corner (fixed seeds).
+MC_SAMPLES ?= 12
+MC_CORNERS ?= tt,ss_cold,ff_hot
+MC_JOBS ?= 3
+MC_RUN = signoff sim signoff/tdac.toml model_bits --corner $(MC_CORNERS) --samples $(MC_SAMPLES) \
+	-j $(MC_JOBS) --out build/model_mc
+model-mc: layout
+	rm -rf build/model_mc
+	$(MC_RUN)
+	$(PYTHON) tools/model_mc.py build/model_mc runs/model_mc.md "make model-mc: $(MC_RUN) (the extracted array), then tools/model_mc.py"
 
 clean:
 	rm -rf build spec
