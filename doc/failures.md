@@ -286,3 +286,21 @@ said), its cause, and the fix. Newest last.
    1.60 V gave -0.21 ns: at 1.60 V the kit's cells are slower cold than hot. Fix: the slow
    corner is ss -40 C 1.60 V, the specification's ss_cold (flow/config.mk); setup 0.12 ns there
    and 0.33 ns at ss 100 C on the re-routed logic (runs/flow.md).
+
+## Trim rows under mismatch (runs/trim.md)
+
+38. **Attempt 2 at the trim rows: larger removable diode units.** Item 23's carries came, on
+    paper, mostly from the diode's removable units, so XR1..XR3 became two 5.4/6.1-over-4/19
+    halves in parallel (4.5 times a unit's source area, 0.41% against 0.89% spread). Bench trim,
+    tt, 10 dies (build/a2): largest step 2.497-2.544% (8 of 10 over), g(0) 3 over, g(15) 3 under;
+    the carries into bit 2 fell only from 0.054-0.059% to 0.048-0.053% sigma and into bit 3 not
+    at all (0.039, 0.042%); die by die the carries into bit 2 follow the NMOS draws, which the
+    change kept (correlation 0.8 between the two runs). On the way: removable units of two
+    4/12 + 4.28/12 stacks tilted the nominal steps (step 0->1 2.503%), since a stack's share of a
+    unit falls 0.6% as VBP moves over the codes; a short wide top over a long source tracks within
+    0.03%.
+39. **Attempt 3: attempt 2 with every NMOS unit at four times the area** (two 4/16 in series). Same
+    10 dies (build/a3): largest step 2.494-2.539% (6 of 10 over), g(0) 5 over, g(15) 2 under;
+    bit 0's steps 0.010% sigma, the carries 0.015-0.038%. Full scale kept 0.37% sigma, which
+    tdac_load's own 0.35% sets: the span rows do not move with the trim's sizes, and the step row
+    would need 8-20 times attempt 3's areas. Not mended: the rows need a decision (runs/trim.md).
