@@ -4,12 +4,10 @@
 *   VBC: gate of every unit cascode.
 * How: an NMOS input diode takes IREF; NMOS legs (74 + k leg units) sink from VBP, the drain of a
 *   cascoded PMOS diode of (45 - k/2) array units. The unit current is the leg current over the
-*   diode's unit count, so the gain law is g(k)/g(8) = (74 + k)/(90 - k) (was (77 + k)/(86 - k) x
-*   78/85): legs that add current and diode width removed together make it near-geometric. Bit
-*   k adds 2^k leg units and removes 2^k half-units of diode.
-*   The counts put the law's centre (74 + k = 90 - k - 1 near k = 7.5) mid-range, so the steps are
-*   flat on paper (2.47-2.49%, g(15)/g(0) = 1.443): with cascoded legs the leg current no longer
-*   falls as V(VBP) drops with k, so the law is the paper law (doc/failures.md).
+*   diode's unit count, so the gain law is g(k)/g(8) = (74 + k)/(90 - k): legs that add current
+*   and diode width removed together make it near-geometric. Bit k adds 2^k leg units and removes
+*   2^k half-units of diode. The law's centre (74 + k = 90 - k - 1 near k = 7.5) sits mid-range,
+*   so the steps are flat (2.47-2.49%, g(15)/g(0) = 1.443); cascoded legs keep it the paper law.
 * Budget: <= 30 uA from VDD with IREF; VBP and VBC >= 0.05 V inside what their drivers need; the
 *   replica sets VBC so each unit source keeps Vds - Vdsat >= 0.06 V at full scale (0.11-0.22 V:
 *   see XMR). Full scale moves <= 0.1% over VDD 1.62-1.98 V. No feedback loop, no start-up state: all
@@ -23,8 +21,7 @@ XMC D VBC x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 .ends tdac_ref_unit
 * Half unit: two sources in series give half the unit current from the same VBP. The lower one
 * is 4.28 um wide, not 4, to make up for its body effect (its source sits above VDD - 0.3 V):
-* 0.500 of a unit at tt, 0.495-0.504 at ss_cold and ff_hot; with 4 um it was 0.487, which made
-* alternate trim steps 2.43% and 2.50% (doc/failures.md).
+* 0.500 of a unit at tt, 0.495-0.504 at ss_cold and ff_hot (4 um gives 0.487).
 .subckt tdac_ref_half VDD VBP VBC D
 XMS1 y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 x VBP y VDD sky130_fd_pr__pfet_01v8 w=4.28 l=12 ad=1.241 as=1.241 pd=9.14 ps=9.14
@@ -70,22 +67,19 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .subckt tdac_ref VDD VSS IREF T0 T1 T2 T3 VBP VBC
 * --- NMOS side: a self-cascode mirror. Leg unit: nfet_01v8 W/L = 2/16, ~0.19 uA (tdac_ref_n1),
 * and every leg and the input are made of that one unit, so narrow-width effects cancel in the
-* leg ratios (a W = 1 leg carried 31% less per um than a wide one: doc/failures.md).
+* leg ratios.
 * Matching: each unit of the input, the fixed legs and the trim legs is its own instance (nested
-* pairs above), so each draws its own mismatch. A trim step is set by the units that toggle
-* against the sum of the others: with one shared draw per leg, an 8-unit leg erred as much as one
-* unit and the fixed 74 as much as one, and a step's spread under mismatch could not be seen.
-* Measured with 10 fixed-seed dies at tt (bench trim): a step moves by 0.012% (bit 0) to 0.06%
-* (bit 2's carry) sigma, and full scale by 0.3% sigma (doc/failures.md).
+* pairs above), so each draws its own mismatch: a trim step is set by the units that toggle
+* against the sum of the others. Under mismatch (bench trim, 10 dies, tt) a step moves 0.012%
+* (bit 0) to 0.06% (bit 2's carry) sigma, full scale 0.3% sigma: runs/trim.md.
 * The cascodes stay m= copies of one device: a cascode's Vt error moves its bottom unit's Vds by
 * that error, ~1 mV, which moves the unit's current by ~0.01% (L = 16): far below the bottom
 * units' own ~0.7%.
 * Cascodes: every unit (input and legs) has its own nfet_01v8_lvt 8/4 on top, gate at IREF (the
 * input's Vgs, ~0.64 V at tt). Same current per cascode, so the bottom units of the input and of
 * every leg sit at the same Vds = V(IREF) - Vgs(cascode) = 0.20 V (ss_cold) to 0.22 V (ff_hot),
-* above their Vdsat (0.09-0.13 V), whatever V(VBP) does. Without them the legs sat at V(VBP) =
-* VDD - Vsg(source) (0.42-0.77 V over 1.62-1.98 V at tt) against the input's 0.64 V, and full
-* scale moved 1.4% over the supply range (doc/failures.md). 8/4: W/L = 2 keeps it in weak
+* above their Vdsat (0.09-0.13 V), whatever V(VBP) (0.42-0.77 V over the supply) does, so full
+* scale does not follow VDD. 8/4: W/L = 2 keeps it in weak
 * inversion (Vdsat ~0.04 V), so the legs stay saturated down to V(VBP) = 0.32 V (ss_cold, 1.62 V,
 * k = 15); L = 4 for output resistance: the bottom Vds moves ~2 mV over V(VBP) 0.4-0.8 V, 0.03% of
 * current (4/2: 0.07%, 2/1: 0.1%). lvt so the cascode's Vgs is well below the input's and leaves
@@ -199,10 +193,9 @@ XSP1 VBP T1B r1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XSP2 VBP T2B r2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 VBP T3B r3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- Bypass of VBC to VDD. A full-scale code step moves the common node of every unit by ~0.5 V,
-* and the cascodes' gate-drain overlap kicks VBC (5.8 mV with no bypass at tt, recovering through
-* the replica's ~20 uS in ~250 ns, so the held level at full scale was 2.5 mV low after 200 ns:
-* doc/failures.md). pfet_01v8 gate capacitors, inverted (VBC sits 0.4-1.0 V below VDD):
-* 4 x 20/20 um, ~14 pF. (Doubling it moved the held level by only 0.05 mV: not worth its area.)
+* and the cascodes' gate-drain overlap kicks VBC (5.8 mV unbypassed at tt, ~250 ns to recover
+* through the replica's ~20 uS). pfet_01v8 gate capacitors, inverted (VBC sits 0.4-1.0 V below
+* VDD): 4 x 20/20 um, ~14 pF; twice that moves the held level by only 0.05 mV.
 XCB1 VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCB2 VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCB3 VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
