@@ -1,4 +1,4 @@
-# tdac: 8-bit threshold DAC for SKY130, datasheet (first draft)
+# tdac: 8-bit threshold DAC for SKY130, datasheet
 
 tdac is hard IP on SKY130 (sky130A, 1.8 V devices) that sets the reference of a receiver's
 latched slicer comparator. A code on eight pins becomes a held voltage, VHOLD, from 0 to
@@ -10,8 +10,9 @@ This page is a user guide for a team that places tdac in a receiver: what to con
 drive it with, what it gives, and how to test and trim it. Every figure names the run that made
 it and its view: **sch** is the schematic (all blocks as hand-written SPICE), **ext** is the drawn
 array extracted (layout/tdac_array.py through signoff's extraction) with the other blocks as
-schematic, **model** is the real-number model (not built yet). The runs are listed in
-[Runs behind the figures](#runs-behind-the-figures). Figures marked "to be filled" come from CI.
+schematic, **model** is the real-number model (model/tdac_model.sv), **RTL** the logic in Icarus,
+**routed** the logic after the OpenROAD flow. The runs are listed in
+[Runs behind the figures](#runs-behind-the-figures).
 
 Contents: [what it does](#what-it-does), [pins](#pins), [operating conditions](#operating-conditions),
 [symbol](#symbol), [schematic](#schematic-and-block-diagram), [layout](#layout), [plots](#plots),
@@ -138,9 +139,10 @@ drawn yet: their wiring to the array is estimated in spice/tdac_core.sp.
 Each plot is made by doc/plots.py from a run folder under build/plots/ (`make plots`); its title
 names the folder and the view, and doc/plots.md lists the runs.
 
-**DNL and INL against code, worst die.** Not made yet: the sweep bench does not write its levels
-(levels.txt) yet. doc/plots.py will take the die with the largest DNL among the sweep runs it is
-given and plot its DNL and endpoint INL (img/dnl_inl.png).
+**DNL and INL against code, worst die** ([CI]: the worst DNL of the 91 dies, ss_cold sample 19;
+ext). DNL 0.373 LSB at the major carry 127 -> 128; that die's endpoint INL 0.212 LSB.
+
+![dnl_inl](img/dnl_inl.png)
 
 **Held level through a full-scale step** (settle, ss_cold, trim 3; ext, [R2]). Left: VHOLD over five
 updates (codes 0, 255, 0, 228, 0; grey: sample phases). Right: the last 60 ns of the 0 -> 255
@@ -197,30 +199,31 @@ Over the corners and fixed-seed mismatch where the row asks for it, after trim u
 
 ### Specification rows
 
+[CI] is the CI run of commit 142d1dc (runs/ci.md): every row at the corners and on the mismatch
+dies it names, as signoff's table printed them. The circuits of that commit are those of this page.
+
 | Row | Conditions | Min | Typ | Max | Limit | View, run |
 |---|---|---|---|---|---|---|
-| DNL (dnl) | static sweep, 256 codes, 30 fixed-seed dies at each corner | | | to be filled from the CI run of <date> | <= 0.8 LSB | sch |
-| DNL, record of commit 69c922b | 90 dies, three corners (earlier circuit) | 0.05 | | 0.31 | <= 0.8 LSB | sch, README (CI) |
-| DNL, 4 dies and the nominal die | ss_cold | 0.001 (nominal) | | 0.210 | <= 0.8 LSB | sch, [R6] |
-| DNL, stretch (dnl_stretch) | same runs as dnl | | | to be filled from the CI run of <date> | <= 0.5 LSB | sch |
-| INL, endpoint (inl) | same runs as dnl | | | to be filled from the CI run of <date> | <= 1.0 LSB | sch |
-| INL, record of commit 69c922b | 90 dies, three corners (earlier circuit) | 0.07 | | 0.24 | <= 1.0 LSB | sch, README (CI) |
-| INL, 4 dies and the nominal die | ss_cold | 0.019 (nominal) | | 0.184 | <= 1.0 LSB | sch, [R6] |
-| Full-scale error of the held level after trim (fs_err) | 27 C; tt, ss, ff at 1.62, 1.80, 1.98 V | -1.01 (ff, 1.62 V) | -0.48 | -0.46 (tt, 1.98 V) | +/-1.5% | ext, [R4] |
-| Full-scale drift (fs_drift, reported) | -40 C and 85 C, trim picked at 27 C | -3.55 (ff, -40 C) | -3.15 / +2.66 | +2.66 (tt, 85 C) | reported | ext, [R4] |
-| Settling at the end of the sample phase (settle) | 0 -> 255, 255 -> 0, to and from 228; ss_cold | | | 0.361 (0 -> 255) | <= 0.5 LSB | ext, [R2] |
-| Hold droop over 200 ns (droop) | node steps full scale both ways; ff_hot | | | 0.026 | <= 0.25 LSB | ext, [R3] |
-| Power at 5 MHz, reference branch included (power) | tt | | 290.6 | | <= 470 uW | ext, [R5] |
+| DNL (dnl) | static sweep, 256 codes, 30 fixed-seed dies at each corner and the nominal die, trimmed | 0.052 | | 0.373 (ss_cold, sample 19) | <= 0.8 LSB | ext, [CI] |
+| DNL, stretch (dnl_stretch) | same runs | | | 0.373 | <= 0.5 LSB | ext, [CI] |
+| INL, endpoint (inl) | same runs | 0.076 | | 0.233 (ss_cold, sample 4) | <= 1.0 LSB | ext, [CI] |
+| DNL and INL of the model's equations, 1,000 dies a corner (no row) | unit spread from 12 block dies a corner | DNL mean 0.142 (ff_hot) | DNL 0.157, INL 0.135 (tt) | DNL 0.658, INL 0.358 (ss_cold) | | model, runs/model_mc.md |
+| Full-scale error of the held level after trim (fs_err) | 27 C; tt, ss, ff at 1.62, 1.80, 1.98 V | -1.009 (ff, 1.62 V) | -0.48 | -0.456 | +/-1.5% | ext, [CI] |
+| Full-scale drift (fs_drift, reported) | -40 C and 85 C, trim picked at 27 C | -3.55 (ff, -40 C) | -3.15 / +2.66 | +2.66 (tt, 85 C) | reported | ext, [CI] |
+| Settling at the end of the sample phase (settle) | 0 -> 255, 255 -> 0, to and from 228; ss_cold | | | 0.361 | <= 0.5 LSB | ext, [CI] |
+| Hold droop over 200 ns (droop) | node steps full scale both ways; ff_hot | | | 0.026 | <= 0.25 LSB | ext, [CI] |
+| Power at 5 MHz, reference branch included (power) | tt | | 290.6 | | <= 470 uW | ext, [CI] |
 | Power at the other corners (no row) | ss_cold / ff_hot | 238.1 | | 358.7 | | ext, [R5] |
-| Held level off the endpoint line, whole circuit (main_typ) | full-scale, major-carry and 1-LSB steps; tt | | 0.177 | | <= 0.5 LSB | ext, [R5] |
-| Same, every corner (main_corners) | tt, ss_cold, ff_hot | 0.177 | | 0.357 (ff_hot) | <= 1.0 LSB | ext, [R5] |
-| Model against transistors (model) | every code, tt | | | not built; to be filled from the CI run of <date> | <= 0.25 LSB | model |
-| Logic bench: failed checks (logic_failures) | self-checking bench around the model | | | not built; to be filled from the CI run of <date> | 0 | RTL |
-| Logic bench: checks made (logic_checks) | every code stepped | not built; to be filled from the CI run of <date> | | | >= 256 | RTL |
-| Reset test: outputs unknown after reset (logic_reset) | Icarus | | | not built; to be filled from the CI run of <date> | 0 | RTL |
-| Setup slack of the routed logic (flow_setup) | slow and fast Liberty corners, 5% derate | not built; to be filled from the CI run of <date> | | | >= 0 ns | routed logic |
-| Hold slack of the routed logic (flow_hold) | same | not built; to be filled from the CI run of <date> | | | >= 0 ns | routed logic |
-| Violations left by the router (flow_route) | one routed layout | | | not built; to be filled from the CI run of <date> | 0 | routed logic |
+| Held level off the endpoint line, whole circuit (main_typ) | full-scale, major-carry and 1-LSB steps; tt | | 0.177 | | <= 0.5 LSB | ext, [CI] |
+| Same, every corner (main_corners) | tt, ss_cold, ff_hot | 0.177 | | 0.357 (ff_hot) | <= 1.0 LSB | ext, [CI] |
+| Model against transistors (model) | held level, every code, tt | | | 0.103 (code 35) | <= 0.25 LSB | model against ext, [CI] |
+| Logic bench: failed checks (logic_failures) | self-checking bench around the model | | 0 | | 0 | RTL, [CI] |
+| Logic bench: checks made (logic_checks) | every code stepped, wrap, reset, stray TCLK | | 1213 | | >= 256 | RTL, [CI] |
+| Reset test: outputs unknown after reset (logic_reset) | Icarus, each output alone | | 0 | | 0 | RTL, [CI] |
+| Setup slack of the routed logic (flow_setup) | slow (ss, -40 C, 1.60 V) and fast Liberty corners, 5% derate, 20 ns clock | 0.12 | | | >= 0 ns | routed, [CI] |
+| Hold slack of the routed logic (flow_hold) | same | 0.12 | | | >= 0 ns | routed, [CI] |
+| Violations left by the router (flow_route) | one routed layout | | 0 | | 0 | routed, [CI] |
+| DNL of the drawn array alone (array_dnl, tdac_array.toml) | no mismatch; tt, ss_cold, ff_hot | 0.0015 | | 0.0044 (ff_hot) | <= 0.8 LSB | ext, [CI] |
 
 ### The project's rows
 
@@ -234,7 +237,7 @@ Over the corners and fixed-seed mismatch where the row asks for it, after trim u
 | ATEST-to-held offset, fresh against tools/atest_offset.toml (atest_offset_record) | tt, trim 8 | | 0.04 | | <= 50 uV | ext, [R4] |
 | MSB cascode Vsd - Vdsat, trimmed (headroom_hot_lowv) | ss, 85 C, 1.62 V, load high | | | 0.094 | >= 0.06 V | sch array, [R4] |
 | Same at the tester's reading (headroom_tester) | 27 C, 1.80 V, trim 8, ss, load high | | | 0.208 | >= 0.06 V | sch array, [R4] |
-| Settling at the hot crossing (settle_hot_lowv) | ss, 85 C, 1.62 V, load high | | | 0.816, **unmet** (listed in signoff/pending) | <= 0.5 LSB | ext, [R2] |
+| Settling at the hot crossing (settle_hot_lowv) | ss, 85 C, 1.62 V, load high | | | 0.816, **unmet** (listed in signoff/pending) | <= 0.5 LSB | ext, [R2], [CI] |
 | S/H R_on, 0-1.05 V (sh_ron) | ss_cold | | | 3.86 (at 0.90 V) | <= 5 kOhm | sch, [R4] |
 | S/H leakage into VHOLD, 1 V across (sh_leak) | ff_hot | | | 0.106 | <= 1 nA | sch, [R4] |
 | S/H pedestal, 0-1 V (sh_pedestal) | tt, the block alone | | 0.102 | | <= 0.5 mV | sch, [R4] |
@@ -242,11 +245,13 @@ Over the corners and fixed-seed mismatch where the row asks for it, after trim u
 | Mux off capacitance on IOUT (mux_cin) | three corners | 4.18 | 4.56 | 4.92 | <= 20 fF | sch, [R4] |
 | Mux off leakage, 1 V across (mux_leak) | ff_hot | | | 0.101 | <= 1 nA | sch, [R4] |
 | Logic as transistors: output bits off their level (ctrl_smoke) | normal and test mode, three corners | | 0 | | 0 | sch, [R7] |
-| Sweep against operating points (sweep_static) | codes 0, 127, 128, 255 (run at ss_cold; the row is at tt) | 36.2 | | 38.1 | <= 195 uV | sch, [R6] |
+| Sweep against operating points (sweep_static) | codes 0, 127, 128, 255, tt | | 52.0 | | <= 195 uV | ext, [CI] |
 
 Also measured, no row: full scale over supply at 27 C, 1.62 to 1.98 V: +0.088% (tt), +0.121% (ss),
-+0.082% (ff) of the held level ([R4], ext; the architecture's budget is 0.1%). The bias deck's
-record (0.046% tt, 0.055% ss_cold at code 255 and trim 8, sch) is in the README.
++0.082% (ff) of the held level ([R4], ext). The architecture's budget for it is 0.1%: at ss the
+held level misses it by 0.02%, where the bias deck (the reference and the array's operating point
+alone, schematic) gave 0.055% on the first cut; the difference, the S/H and the held level's
+dependence on supply, is not traced here.
 
 ## Offsets and errors before and after trim
 
@@ -340,8 +345,9 @@ other blocks schematic; "sch": schematic.
 | [R6] | `sweep --corner ss_cold --samples 4 -j 2` | build/plots/sweep | four fixed-seed dies and the nominal die at ss_cold (sch array) |
 | [R7] | `ctrl_smoke --samples 0 -j 2` | build/plots/ctrl_smoke | errors 0 and the logic's delays at three corners |
 | [R8] | `fs_scan --samples 0 -j 2` | build/plots/fs_scan | 63 IREF points in three parts: fs_err -1.180 to +0.832%, worst abs 1.180% at IREF x 0.858, trim 14 (ext) |
+| [CI] | `CI=true bash .ci/run` in a fresh clone of commit 142d1dc, empty HOME, 8 cores (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed) |
 | [R9] | `trim -j 2` | build/plots/trim | 10 fixed-seed dies at tt (the rows' samples): g(0) 0.8134-0.8220, g(15) 1.1723-1.1867, largest step 2.484-2.573%, prediction 0.032-0.085% (ext) |
 
 The bias deck (benches/bias.sp, no row) did not run in [R4]: it reads device names inside the
-array (@m.xarr...), which the extracted array does not have. Its figures in the README are from
-the schematic.
+array (@m.xarr...), which the extracted array does not have; it runs in
+crossings/tdac_crossings.toml, where the array is its schematic.

@@ -12,16 +12,11 @@ committed (build/ is not).
 | img/droop.png | `droop --corner ff_hot --samples 0 --out build/plots/droop` | build/plots/droop/spec/droop/ff_hot | extracted array, other blocks schematic | droop_lsb = 0.026 LSB, trim 14 |
 | img/fs_temp.png | `fs --corner tt --samples 0 --at temp=-40,-10,27,55,85 -j 2 --out build/plots/fs_temp` | build/plots/fs_temp/spec/fs/tt_temp_*_vdd_* (15 runs) | extracted array, other blocks schematic | fs_err_pct -3.19 .. +2.68%, trim 8 (picked at 27 C) |
 | img/layout.png | `make layout`, then `$PYTHON_EXE doc/plots.py --render-layout build/gds/tdac_array.gds build/plots/layout` | build/plots/layout | drawn layout (GDS of layout/tdac_array.py) | 107.8 x 311.8 um |
-| img/dnl_inl.png | not made yet | | | |
+| img/dnl_inl.png | the CI run of commit 142d1dc (`CI=true bash .ci/run` in a fresh clone, 2026-12-22; runs/ci.md), then `python3 doc/plots.py --out doc/img --sweep <clone>/build/signoff/tdac/spec/sweep/*/` | the 91 sweep folders of that run (the title shows the clone's path) | extracted array, other blocks schematic | worst DNL of 91 dies: 0.373 LSB at ss_cold sample 19 (INL of that die 0.212 LSB) |
 
 **DNL and INL (dnl_inl.png).** The script picks, among the sweep run folders it is given, the die
-with the largest DNL, from each folder's levels.txt (code 0..255 and the static level of IOUT),
-through tools/measure.py's dnl_inl. benches/sweep.py does not write levels.txt yet, so `make
-plots` makes the other four PNGs and then fails with "dnl_inl.png not made: ... levels.txt: No
-such file or directory" until it does (run once on 2026-12-22: 7 min 38 s wall on two cores,
-the four PNGs the same bytes as the committed ones). The plot was tried
-on tests/cases/sweep_die/levels.txt, a test input (one 1.5 LSB step at 127 -> 128, made by
-tests/test_plots.py), which is not a run and gives no committed PNG.
+with the largest DNL, from each folder's levels.txt (code 0..255 and the static level of IOUT,
+written by benches/sweep.py), through tools/measure.py's dnl_inl.
 
 Commands, from the project's root:
 

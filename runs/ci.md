@@ -15,3 +15,12 @@ it, from the runs above and runs/benches.md: the 91 sweep dies with the gate-tab
 the extracted array ~150, tdac_array.toml's array_sweep 3 x ~11.5 min and its checks ~40: ~490
 core-minutes, ~65-75 min on 8 cores. Over the 30-minute and 150-core-minute budget (signoff/pending:
 ci-time); inside CI's 120-minute limit on 8 cores, not on 2.
+| 2026-12-22 | 142d1dc | a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores (a helper's two ngspice runs beside it for the first ~20 min) | 3473 s (57.9 min); 25,465 s of CPU (user + system, GNU time over the whole run): 424 core-minutes | exit 0. tdac.toml SIGNOFF OPEN: spec 28 of 32 met, open trim_span_low, trim_span_high, trim_step, settle_hot_lowv (signoff/pending); faults 3 of 3 caught (dead_pmos_half, short_count, bits_crossed). tdac_array.toml SIGNOFF PASS (DRC, LVS, pex, array_dnl, drain_to_dump) |
+
+The run of 142d1dc: the two configurations ran side by side (Makefile); tdac_array.toml ended
+after ~7 min, tdac.toml's spec step took 3157 s and its faults 270 s. The 91 sweep dies, now on the
+extracted array, took ~47 of the 58 minutes (~4.4 min a die, eight side by side); CPU 424
+core-minutes. Against the budget of 30 minutes on 8 cores and 150 core-minutes this is ~2 and
+~2.8 times over (signoff/pending: ci-time); on a 2-core machine it would take ~3.5 hours, past
+CI's 120-minute limit. The commits after it change comments, documents and the CI script's
+printing of signoff/pending only.
