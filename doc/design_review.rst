@@ -58,19 +58,24 @@ Review of the plan
        see finding D
    * - R7
      - CI time
-     - each bench timed once with signoff sim (runs/benches.md); .ci/run prints its wall time
-     - see finding A
+     - each bench timed once with signoff sim (runs/benches.md); .ci/run prints its wall time;
+       the model's transistor run in 8 single-thread segments of 32 codes (benches/model.py)
+     - CI 3473 s, 424 core-minutes on 8 cores (runs/ci.md, commit 142d1dc): over budget, see
+       finding A
    * - R8
      - ATEST on the DAC node
      - no ATEST_EN pin: MUXEN = TEST_EN in rtl/tdac_ctrl.sv; ctrl_smoke checks MUXEN low in
        normal mode; whole runs with test mode off; mux off capacitance on IN (mux_cin)
-     - ctrl_errors 0 (schematic, sim, three corners); 4.9 fF off (schematic, sim)
+     - ctrl_errors 0 (schematic, three corners); 4.9 fF off (schematic); the logic bench
+       (benches/logic_tb.sv) checks MUXEN low in normal mode: 0 failures of 1213 checks (RTL, CI
+       of 142d1dc)
    * - R9
      - small omissions
-     - output conductance enters the model through bit currents at their operating voltage (the
-       model is not built yet: signoff/pending); IREF source with 100 MOhm to VSS, v_iref printed
-       by every bench, fs at 1.62 and 1.98 V; lone-max figures printed as magnitudes
-     - v_iref printed at the run's corner; model pending
+     - output conductance enters the model through bit currents at two DAC-node voltages
+       (benches/model.py, g_bit in model/tdac_model.sv); IREF source with 100 MOhm to VSS, v_iref
+       printed by every bench, fs at 1.62 and 1.98 V; lone-max figures printed as magnitudes
+     - model against the transistors 0.103 LSB at every code, tt (model against the extracted
+       array, CI of 142d1dc); v_iref printed at the run's corner
 
 Second review of the plan
 -------------------------
@@ -108,11 +113,11 @@ Review of the first cut
      - CI near its time; would not finish on 2 cores once the array is extracted
      - the sweep's method (doc/failures.md, items 20-21; runs/benches.md: each bench's time and peak
        memory, and CI's core-minutes by bench); CI on a fresh clone (runs/ci.md)
-     - not met: the sweep stays a stepped transient of 100 ns a code through the bit drivers, ~5.5
-       min a die on the schematic array and ~11.5 min on the extracted one (sim); CI's figures
-       are in runs/ci.md. The 30-die rows sweep the schematic array, and the sweep sets the switch
-       gates from bench tables, not through tdac_drv, so that CI stays inside its 120-minute limit
-       (signoff/pending: sweep-extracted, sweep-drivers, ci-time)
+     - not met: the sweep stays a stepped transient of 100 ns a code, ~4.4 min a die on the
+       extracted array with the switch gates set from bench tables, not through tdac_drv (sim);
+       CI 3473 s and 424 core-minutes on 8 cores with the 30-die rows on the extracted array
+       (runs/ci.md, commit 142d1dc) against 30 minutes and 150 core-minutes (signoff/pending:
+       sweep-drivers, ci-time)
    * - B
      - full scale checked at three load values only
      - project row fs_iref_scan: IREF 0.85-1.15 x 10 uA in 63 steps of 0.489% (a fifth of a trim
@@ -147,8 +152,10 @@ Review of the first cut
        with and without nodesets, under every solver option (doc/failures.md, item 20); a
        two-process DC sweep from nodesets (runs/benches.md)
      - open: no circuit cause found (no node left to leakage, small-signal response matches
-       finite differences); after one fallback every later .dc point falls back. Listed
-       (signoff/pending: review-E)
+       finite differences); after one fallback every later .dc point falls back. Tried again on
+       the extracted array (item 20 g): 40-80% of code steps fall back with larger iteration
+       limits, half steps, a predictor started from the last code, the switch closed or one op
+       a code. Listed (signoff/pending: review-E)
    * - F
      - review table not where the specification puts it
      - this file, doc/design_review.rst; doc/ is the one documentation folder (failures note
