@@ -6,23 +6,19 @@ finding R2 asks for: v_iout_255, v_vbp, v_vbc, and for one MSB unit the source's
 Vds - Vdsat (on the extracted array, which has no device names, their Vsd) and the switch's
 common node over IOUT.
 
-The circuit is the array and its load as the static code sweep sees them: tdac_ref, tdac_array,
-tdac_load, tdac_sh with the comparator pair, tdac_mux with the pad and tester on ATEST. The replay
-closes the sample switch and turns the mux on; the sweep opens the switch and turns the mux off, as
-in normal mode while the node settles: C_H (0.5 pF) or the pad (12 pF) on the node would stretch
-its time constant from ~3 ns to 11 ns or 120 ns (doc/failures.md). The bit drivers are left out:
-at DC their outputs are the rails. Through tdac_drv (design-review finding A asked for it) a
-die took ~6.7 min with CI's eight runs side by side, and 91 dies would put CI at its 120-minute limit;
-that case is listed in signoff/pending (sweep-drivers), and the drivers are in whole, fs, settle
-and droop. Each switch gate is a bench source that follows the code as a piecewise-linear table
-of one voltage, through 1 kOhm: at whole codes the gates sit on the rails; between codes the incoming
-switch turns on before the outgoing one turns off.
-The code steps once every 100 ns, in a transient (the DAC node settles in ~2 ns; the sources'
-cascodes in ~3 ns), and each code is read 1 ns before the next step. The bench also solves the
-operating point at codes 0, 127, 128 and 255 and prints static_check_uv, the largest difference
-between the two: the sweep is static only while that stays at a few microvolts. (A DC sweep of the
-same tables was tried first: ngspice fell into gmin stepping at a third of its points, and one die
-took 5-11 minutes; doc/failures.md.)
+The circuit is the array and its load as the static code sweep sees them: tdac_ref, tdac_array
+(its extraction), tdac_load, tdac_sh with the comparator pair, tdac_mux with the pad and tester on
+ATEST. The replay closes the sample switch and turns the mux on; the sweep opens the switch and
+turns the mux off, as in normal mode while the node settles. The bit drivers are left out (at DC
+their outputs are the rails; signoff/pending: sweep-drivers): each switch gate is a bench source
+that follows the code as a piecewise-linear table of one voltage, through 1 kOhm; at whole codes
+the gates sit on the rails, and between codes the incoming switch turns on before the outgoing
+one turns off.
+The code steps once every 100 ns in a transient (the node settles in ~2 ns, the sources'
+cascodes in ~3 ns), each code read 1 ns before the next step; a DC sweep falls into gmin
+stepping (doc/failures.md, item 20). The operating points at codes 0, 127, 128 and 255 give
+static_check_uv, the largest difference from the transient's readings. The levels go to
+levels.txt in the run folder (the datasheet's DNL plot).
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
 import os
