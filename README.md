@@ -25,7 +25,7 @@ OpenROAD flow). Design notes: doc/design_review.rst, doc/failures.md; records: r
 ## Results
 
 Figures of the CI run of commit 142d1dc (a fresh clone, empty HOME, `CI=true bash .ci/run`, 8
-cores, 2026-12-22; runs/ci.md; signoff's build/signoff/tdac/spec/table.md). "ext": the drawn array
+cores, 2026-12-22; the run of 910f88a printed the same table; runs/ci.md; signoff's build/signoff/tdac/spec/table.md). "ext": the drawn array
 from its extraction, the other blocks as schematics; "sch": schematic; "model": the real-number
 model; "RTL": the logic in Icarus; "routed": the logic after the OpenROAD flow. Worst of the runs
 each row asks for.

@@ -24,3 +24,9 @@ core-minutes. Against the budget of 30 minutes on 8 cores and 150 core-minutes t
 ~2.8 times over (signoff/pending: ci-time); on a 2-core machine it would take ~3.5 hours, past
 CI's 120-minute limit. The commits after it change comments, documents and the CI script's
 printing of signoff/pending only.
+
+| 2026-12-22 | 910f88a | a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else running | 3726 s (62.1 min); 27,341 s of CPU: 456 core-minutes | exit 0; the same verdicts and the same table (signoff's spec/table.md, compared row by row) as 142d1dc; faults 3 of 3 and 1 of 1 caught; signoff/pending printed at the end |
+
+The run of 910f88a is the last commit's but for this record and the pending row's figures
+(documents only): 62 minutes and 456 core-minutes, over the budget as above (signoff/pending:
+ci-time).
