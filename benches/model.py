@@ -32,10 +32,11 @@ import threading
 
 import numpy as np
 
-from tdac_bench import (alter_pwl, circuit, corner, CORE, PINS, replay, report, ROOT, run,
+from tdac_bench import (alter_pwl, circuit, corner, CORE, env, PINS, replay, report, ROOT, run,
                         Session, set_override, set_trim, SpiceError, T_SETTLE, transient,
                         update_start, update_waves)
 from tools import model_fit as mf
+from tools.measure import samples_at
 
 # Processes side by side: the parameter session and the 8 segments. 8 fits CI's 8 cores (the plan
 # gives the bench <= 10 minutes wall); TDAC_MODEL_JOBS lowers it on a shared machine (3 while
@@ -78,19 +79,15 @@ def run_segment(seg):
     finally:
         s.close()
     reads = [update_start(n + 1) + T_READ for n in range(1, len(codes) - 1)]
-    held = mf.samples_at(data[:, 0], data[:, 1], reads)
-    node = mf.samples_at(data[:, 0], data[:, 2], [update_start(n + 1) - 1e-9
-                                               for n in range(1, len(codes) - 1)])
-    with open(os.path.join(env_dir(), "held.txt"), "w") as f:
+    held = samples_at(data[:, 0], data[:, 1], reads)
+    node = samples_at(data[:, 0], data[:, 2], [update_start(n + 1) - 1e-9
+                                            for n in range(1, len(codes) - 1)])
+    with open(os.path.join(env("SIGNOFF_DIR"), "held.txt"), "w") as f:
         f.write(f"# segment {seg}: trim {k}, tester reading {v8!r} V; code, held level (V), "
                 "DAC node at the end of its sample phase (V)\n")
         for c, h, v in zip(codes[1:-1], held, node):
             f.write(f"{c} {float(h)!r} {float(v)!r}\n")
     report(trim_code=k, v_atest_trim8=v8)
-
-
-def env_dir():
-    return os.environ["SIGNOFF_DIR"]
 
 
 # --- the blocks: every parameter of the model ---
@@ -280,8 +277,8 @@ def measure_params(s, vdd, k):
         alter_pwl(s, f"vw{q}", waves[q], vdd, start=start)
     falls = [n * T_PED + 250e-9 for n in range(len(PED_CODES))]
     data = transient(s, falls[-1] + 30e-9, ["v(vhold)"], "pedestal.txt")
-    pre = mf.samples_at(data[:, 0], data[:, 1], [t - 1e-9 for t in falls])
-    post = mf.samples_at(data[:, 0], data[:, 1], [t + 25e-9 for t in falls])
+    pre = samples_at(data[:, 0], data[:, 1], [t - 1e-9 for t in falls])
+    post = samples_at(data[:, 0], data[:, 1], [t + 25e-9 for t in falls])
     p["ped_a"], p["ped_b"] = mf.pedestal_fit(pre, post)
     note.append("pedestal (V) at " + ", ".join(f"{a:.4f} V: {b - a:.3e}" for a, b in zip(pre, post)))
     return p, note
@@ -299,7 +296,7 @@ def run_params():
             f"{os.environ.get('SIGNOFF_CORNER', '?')} ({vdd} V, {temp} C), seed "
             f"{os.environ.get('SIGNOFF_SEED') or 'none'}; trim {k} from the tester's reading "
             f"{v8!r} V", *note]
-    mf.write_params(os.path.join(env_dir(), "tdac_model.params"), p, head)
+    mf.write_params(os.path.join(env("SIGNOFF_DIR"), "tdac_model.params"), p, head)
     report(trim_code=k, v_atest_trim8=v8)
 
 
@@ -314,7 +311,7 @@ def run_bits():
     finally:
         s.close()
     p["trim_code"] = k
-    mf.write_params(os.path.join(env_dir(), "bits.params"), p,
+    mf.write_params(os.path.join(env("SIGNOFF_DIR"), "bits.params"), p,
                     [f"benches/model.py bits: corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed "
                      f"{os.environ.get('SIGNOFF_SEED') or 'none'}, trim {k}", *note], mf.BIT_NAMES)
     report(trim_code=k, v_atest_trim8=v8, i_fs_ua=1e6 * sum(p[f"i_bit{b}"] for b in range(8)))
@@ -344,7 +341,7 @@ def run_model(params, folder, trim):
 def run_parts():
     """The parameter session and the segments, each `python3 benches/model.py PART` in its own
     folder, JOBS at a time; returns {part: folder}. Any part that fails fails the bench."""
-    top = env_dir()
+    top = env("SIGNOFF_DIR")
     parts = ["params"] + [f"seg{n}" for n in range(SEGMENTS)]
     folders = {p: os.path.join(top, p) for p in parts}
     failed = []
@@ -380,7 +377,7 @@ def run_parts():
 
 def main():
     folders = run_parts()
-    top = env_dir()
+    top = env("SIGNOFF_DIR")
     params = os.path.join(top, "tdac_model.params")
     shutil.copy(os.path.join(folders["params"], "tdac_model.params"), params)
     trans = np.full(256, np.nan)

@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from tools.measure import _array, LSB_V, samples_at  # noqa: F401  (samples_at for the bench)
+from tools.measure import _array, LSB_V
 
 # The names that model/tdac_model.sv reads (its interface); a file lacking one is refused.
 PARAM_NAMES = ([f"i_bit{k}" for k in range(8)] + [f"g_bit{k}" for k in range(8)]
