@@ -304,3 +304,9 @@ said), its cause, and the fix. Newest last.
     bit 0's steps 0.010% sigma, the carries 0.015-0.038%. Full scale kept 0.37% sigma, which
     tdac_load's own 0.35% sets: the span rows do not move with the trim's sizes, and the step row
     would need 8-20 times attempt 3's areas. Not mended: the rows need a decision (runs/trim.md).
+40. **The 30-die sweep read the array's schematic.** The CI run of the earlier try (exit 2, 3399 s)
+    failed dnl and inl: the rows are about tdac_array, which has its layout key, and bench sweep
+    included the array's schematic itself to save time, so signoff judged them unmeasured. Cause:
+    the extracted array was taken to cost ~11.5 min a die (a figure through tdac_drv on a loaded
+    machine). Fix: sweep lists tdac_array and reads its extraction; with the gates from the bench's
+    tables a die takes ~4.4 min (runs/benches.md), and CI ends in ~60 minutes (runs/ci.md).
