@@ -1,42 +1,56 @@
 """sweep: DNL and INL of the static transfer, all 256 codes, on a trimmed die.
 
-Rows: dnl, dnl_stretch, inl (30 fixed-seed dies at each corner). Prints dnl_lsb and inl_lsb
-(endpoint, magnitudes), trim_code, v_iref, and the operating point at code 255 that design-review
-finding R2 asks for: v_iout_255, v_vbp, v_vbc, and for one MSB unit the source's and the cascode's
-Vds - Vdsat (on the extracted array, which has no device names, their Vsd) and the switch's
-common node over IOUT.
+Rows: dnl, dnl_stretch, inl (30 fixed-seed dies at each corner) and, through array_sweep.py,
+array_dnl. Prints dnl_lsb and inl_lsb (endpoint, magnitudes), static_check_uv, trim_code, v_iref,
+and the operating point at code 255 that design-review finding R2 asks for: v_iout_255, v_vbp,
+v_vbc, and for one MSB unit the source's and the cascode's Vds - Vdsat (on the extracted array,
+which has no device names, their Vsd) and the switch's common node over IOUT.
 
-The circuit is the array and its load as the static code sweep sees them: tdac_ref, tdac_array
-(its extraction), tdac_load, tdac_sh with the comparator pair, tdac_mux with the pad and tester on
-ATEST. The replay closes the sample switch and turns the mux on; the sweep opens the switch and
-turns the mux off, as in normal mode while the node settles. The bit drivers are left out (at DC
-their outputs are the rails; signoff/pending: sweep-drivers): each switch gate is a bench source
-that follows the code as a piecewise-linear table of one voltage, through 1 kOhm; at whole codes
-the gates sit on the rails, and between codes the incoming switch turns on before the outgoing
-one turns off.
-The code steps once every 100 ns in a transient (the node settles in ~2 ns, the sources'
-cascodes in ~3 ns), each code read 1 ns before the next step; a DC sweep falls into gmin
-stepping (doc/failures.md, item 20). The operating points at codes 0, 127, 128 and 255 give
-static_check_uv, the largest difference from the transient's readings. The levels go to
+Two circuits, one method:
+- gate tables (sweep, the rows' "array and load"): tdac_ref, tdac_array, tdac_load, tdac_sh with
+  the comparator pair and tdac_mux with the pad and tester on ATEST; each switch gate is a bench
+  source that follows the code as a piecewise-linear table of one voltage, through 1 kOhm. At whole
+  codes the gates sit on the rails; between codes the incoming switch turns on before the
+  outgoing one turns off.
+- drivers (array_sweep): tdac_core as every other bench has it (tdac_bench.circuit: drivers, wire
+  loads, pins through 1 kOhm); D0..D7 follow the code, each moving over 6 ns of a 10 ns code step.
+The sample switch is open and the mux off, as in normal mode while the node settles.
+
+The method is a pseudo-transient continuation from one operating point to the next, not a time
+response (doc/failures.md, item 41): each code is held 4 us and solved in backward Euler steps of
+up to 1 us with truncation-error control off, which damp the node's settling (~10 ns), its
+overshoot and the bias lines' recovery to the DC solution; the level is read at a timestep that
+falls on a corner of the code source. With the gate tables the code rises as a ramp with a corner
+at every whole code and the gates move in the first tenth of each code (~23 Newton iterations a
+code at tt); through the drivers the code steps in 10 ns and is read just before its next step
+(~56 a code). A DC sweep falls into gmin stepping (item 20). Operating points at codes 0, 127, 128
+and 255 give static_check_uv, the largest difference from the sweep's readings. The levels go to
 levels.txt in the run folder (the datasheet's DNL plot).
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
 import os
 
-from tdac_bench import (argv_includes, env, array_is_drawn, COMPARATOR_AND_PAD, corner, MSB_FLAT,
-                        replay, report, run, Session, SpiceError)
+import numpy as np
+
+import tdac_bench
+from tdac_bench import (argv_includes, env, array_is_drawn, COMPARATOR_AND_PAD, CORE, corner,
+                        MSB_FLAT, replay, report, run, Session, SpiceError)
 from tools.measure import dnl_inl, samples_at
 
 MSB = "xarr.xb7.xa.xa.xa.xa.xa.xa.xa"   # one unit of bit 7
-HOLD = 100e-9                            # time at each code (s)
-RAMP = 1e-9                              # code source's move between codes (s)
+HOLD = 4e-6                              # time at each code (s)
+STEP = 1e-6                              # largest timestep (s): HOLD/4, no rejected steps at tt
+EDGE = (0.02, 0.06, 0.10)                # gate moves, in codes after the whole code (docstring)
+D_STEP = 10e-9                           # drivers: the code's step from one code to the next (s)
+D_EDGE = (0.2, 0.8)                      # drivers: D moves over this part of the step
 CHECK = (0, 127, 128, 255)               # codes also solved as operating points
 
 
 def gate_table(k, on):
     """(code, level 0..1) corners of SWk (on=False) or SWBk (on=True) against the code.
-    Bit k switches on: SW falls over +0.1..+0.5, then SWB rises over +0.5..+0.9; switching off,
-    SWB falls first and SW rises after, so at mid-step both switches are on."""
+    Bit k switches on: SW falls over +0.02..+0.06, then SWB rises over +0.06..+0.10; switching
+    off, SWB falls first and SW rises after, so at mid-step both switches are on."""
+    e1, e2, e3 = EDGE
     pts = []
     for c in range(256):
         b = (c >> k) & 1
@@ -50,16 +64,16 @@ def gate_table(k, on):
         falling_first = (b == 0) != on   # the gate that turns its switch on moves first
         nl = nb if on else 1 - nb
         if falling_first:
-            pts += [(c + 0.1, level), (c + 0.5, nl)]
+            pts += [(c + e1, level), (c + e2, nl)]
         else:
-            pts += [(c + 0.5, level), (c + 0.9, nl)]
+            pts += [(c + e2, level), (c + e3, nl)]
     return pts
 
 
 def circuit(vdd):
-    steps = " ".join(f"{c * HOLD:.5e} {c - 1} {c * HOLD + RAMP:.5e} {c}" for c in range(1, 256))
+    ramp = " ".join(f"{c * HOLD:.6e} {c}" for c in range(256))
     lines = [f"Vsup vdd 0 {vdd!r}", "Iref vdd iref 10u", "Rref iref 0 100meg",
-             f"Vcode code 0 DC 0 PWL(0 0 {steps})"]
+             f"Vcode code 0 DC 0 PWL({ramp})"]
     for b in range(4):
         lines += [f"Vt{b} t{b}s 0 0", f"Rt{b} t{b}s t{b} 1k"]
     sw, swb = [], []
@@ -79,6 +93,32 @@ def circuit(vdd):
     return "\n".join(lines) + "\n" + COMPARATOR_AND_PAD
 
 
+def d_table(k):
+    """(code, level 0..1) corners of Dk against the code: bit k of the code, moving over D_EDGE
+    of each step where it changes."""
+    e1, e2 = D_EDGE
+    pts = []
+    for c in range(256):
+        b = (c >> k) & 1
+        pts.append((c, b))
+        if c < 255 and ((c + 1) >> k) & 1 != b:
+            pts += [(c + e1, b), (c + e2, 1 - b)]
+    return pts
+
+
+def core_circuit(vdd):
+    """tdac_core with tdac_bench's drives and loads; D0..D7 from the code (a step every HOLD)."""
+    steps = " ".join(f"{c * HOLD:.9e} {c - 1} {c * HOLD + D_STEP:.9e} {c}" for c in range(1, 256))
+    text = tdac_bench.circuit(vdd)
+    for k in range(8):
+        table = ", ".join(f"{c:g}, {v:g}" for c, v in d_table(k))
+        line = f"Vwd{k} d{k}w 0 0"
+        if line not in text:
+            raise SpiceError(f"tdac_bench.circuit has no '{line}'")
+        text = text.replace(line, f"Bwd{k} d{k}w 0 V = v(vdd)*pwl(v(code), {table})")
+    return text + f"\nVcode code 0 DC 0 PWL(0 0 {steps} {256 * HOLD:.9e} 255)\n"
+
+
 def tester_state(s, vdd):
     s.alter_dc("vcode", 255)
     s.alter_dc("vphi", vdd)
@@ -90,61 +130,84 @@ def run_state(s, vdd):
     s.alter_dc("vmuxen", 0)    # mux off: normal mode
 
 
-def msb_op(s, flat):
+def msb_op(s, flat, top=""):
     """R2's operating point of one MSB unit at code 255. On the schematic: the source's and the
     cascode's Vds - Vdsat and the common node over IOUT. On the extracted array there are no
     device names to read Vdsat from, so the bench prints the source's and the cascode's Vsd."""
     if flat:
-        x, c = f"xarr.{MSB_FLAT}_x", f"xarr.{MSB_FLAT}_c"
+        x, c = f"{top}xarr.{MSB_FLAT}_x", f"{top}xarr.{MSB_FLAT}_c"
         return {"msb_src_vsd_v": s.value(f"v(vdd)-v({x})"),
                 "msb_cas_vsd_v": s.value(f"v({x})-v({c})"),
-                "msb_common_over_out_v": s.value(f"v({c})-v(iout)")}
+                "msb_common_over_out_v": s.value(f"v({c})-v({top}iout)")}
+    u = top + MSB
     return {
         "msb_src_margin_v": s.value(
-            f"v(vdd)-v({MSB}.x)-@m.{MSB}.xms.msky130_fd_pr__pfet_01v8[vdsat]"),
+            f"v(vdd)-v({u}.x)-@m.{u}.xms.msky130_fd_pr__pfet_01v8[vdsat]"),
         "msb_cas_margin_v": s.value(
-            f"v({MSB}.x)-v({MSB}.c)-@m.{MSB}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"),
-        "msb_common_over_out_v": s.value(f"v({MSB}.c)-v(iout)")}
+            f"v({u}.x)-v({u}.c)-@m.{u}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"),
+        "msb_common_over_out_v": s.value(f"v({u}.c)-v({top}iout)")}
 
 
-def main(includes=()):
+def nearest_gap(t, times):
+    """The largest distance from one of times to the nearest of the timesteps t."""
+    i = np.clip(np.searchsorted(t, times), 1, len(t) - 1)
+    return float(np.minimum(np.abs(t[i] - times), np.abs(t[i - 1] - times)).max())
+
+
+def main(includes=(), drivers=False):
     """includes: SPICE files that the session reads after $SIGNOFF_NETLIST (the other blocks'
-    schematics, where the configuration lists the array alone)."""
+    schematics, where the configuration lists the array alone). drivers: the circuit through
+    tdac_core's drivers in place of the gate tables."""
     vdd, temp = corner()
     flat = array_is_drawn()
-    s = Session("sweep", circuit(vdd), includes=includes)
+    if drivers:
+        top = "xcore."
+        s = Session("sweep", core_circuit(vdd), includes=CORE + list(includes))
+    else:
+        top = ""
+        s = Session("sweep", circuit(vdd), includes=includes)
+    iout = f"v({top}iout)"
     try:
-        k, v8 = replay(s, vdd, temp, tester_state, run_state)
+        if drivers:
+            k, v8 = replay(s, vdd, temp)
+        else:
+            k, v8 = replay(s, vdd, temp, tester_state, run_state)
         s.alter_dc("vcode", 255)
         s.cmd("op")
         op = {
-            "v_iout_255": s.value("v(iout)"),
-            "v_vbp": s.value("v(vbp)"),
-            "v_vbc": s.value("v(vbc)"),
-            **msb_op(s, flat),
+            "v_iout_255": s.value(iout),
+            "v_vbp": s.value(f"v({top}vbp)"),
+            "v_vbc": s.value(f"v({top}vbc)"),
+            **msb_op(s, flat, top),
             "v_iref": s.value("v(iref)"),
         }
-        ops = {}
+        ops = {255: op["v_iout_255"]}
         for c in CHECK:
-            s.alter_dc("vcode", c)
-            s.cmd("op")
-            ops[c] = s.value("v(iout)")
+            if c not in ops:
+                s.alter_dc("vcode", c)
+                s.cmd("op")
+                ops[c] = s.value(iout)
         s.alter_dc("vcode", 0)
-        s.save(["v(iout)"])
-        s.cmd("option method=gear klu")
-        s.cmd(f"tran 10n {256 * HOLD:.4e} 0 10n")
-        data = s.waves(["v(iout)"], "sweep.txt")
+        s.save([iout])
+        s.cmd("option method=gear maxord=1 trtol=1000 klu")
+        tstop = (256 if drivers else 255) * HOLD
+        s.cmd(f"tran 10n {tstop:.9e} 0 {STEP:.4e}")
+        data = s.waves([iout], "sweep.txt")
     finally:
         s.close()
     t = data[:, 0]
-    reads = [(c + 1) * HOLD - RAMP for c in range(256)]
-    if t[-1] < reads[-1]:
+    # gate tables: code c at its corner c HOLD; drivers: just before the step to c + 1
+    reads = (np.arange(256) + (1 if drivers else 0)) * HOLD
+    if t[-1] < reads[-1] * (1 - 1e-9):
         raise SpiceError(f"the transient stopped at {t[-1]:.3e} s")
-    v = samples_at(t, data[:, 1], reads)
+    gap = nearest_gap(t, reads)
+    if gap > 1e-6 * HOLD:
+        raise SpiceError(f"a reading falls {gap:.3e} s from the nearest timestep")
+    v = samples_at(t, data[:, 1], np.minimum(reads, t[-1]))
     check_uv = max(abs(v[c] - ops[c]) for c in CHECK) * 1e6
     dnl, inl, _, _ = dnl_inl(v)
     with open(os.path.join(env("SIGNOFF_DIR"), "levels.txt"), "w") as f:
-        f.write("# static level of IOUT at each code (V), read from the sweep's transient\n"
+        f.write("# static level of IOUT at each code (V), read from the sweep\n"
                 "code level\n")
         f.writelines(f"{c} {x:.9g}\n" for c, x in enumerate(v))
     report(dnl_lsb=dnl, inl_lsb=inl, static_check_uv=check_uv, trim_code=k, v_atest_trim8=v8, **op)
