@@ -16,13 +16,13 @@ import os
 
 from tdac_bench import (circuit, CORE, core_run_state, core_tester_state, read_atest_op, report,
                         run, Session, set_trim, TESTER_TEMP, TESTER_TRIM, TESTER_VDD)
-from fs import held_full_scale, SOLVER, waves
+from fs import held_full_scale, waves
 from tools import trim
 
 
 def main():
     vdd = TESTER_VDD
-    s = Session("atest_offset", circuit(vdd, waves(), extra=SOLVER), includes=CORE)
+    s = Session("atest_offset", circuit(vdd, waves()), includes=CORE)
     try:
         s.alter_dc("vsup", vdd)
         s.temp(TESTER_TEMP)

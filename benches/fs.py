@@ -22,9 +22,6 @@ CODES = [255, 0]
 # Read 95 ns into the hold of update 1; stop 5 ns later.
 T_READ = update_start(1) + T_SETTLE - 5e-9
 T_STOP = T_READ + 5e-9
-# KLU, ngspice's sparse solver for large circuits: the same held level as the default solver
-# (0.9914178648 against 0.9914178651 V at tt) in half the time. The core has no .noise here.
-SOLVER = ".options klu\n"
 SAVED = ["v(vhold)", "v(atest)", "v(iref)"]  # the figures' nodes only (an unsaved run keeps all)
 
 
@@ -50,7 +47,7 @@ def held_full_scale(s, vdd, filename="fs.txt"):
 
 
 def main():
-    s, vdd, temp, k, v8 = start("fs", waves=waves(), extra=SOLVER)
+    s, vdd, temp, k, v8 = start("fs", waves=waves())
     try:
         held, v_iref = held_full_scale(s, vdd)
     finally:

@@ -18,7 +18,7 @@ import os
 import sys
 
 from tdac_bench import alter_pwl, corner, replay, report, run, Session, circuit, CORE, SpiceError
-from fs import held_full_scale, SOLVER, waves
+from fs import held_full_scale, waves
 from tools.measure import fs_err_pct, geometric_steps, worst_magnitude
 
 IREF_A = 10e-6
@@ -42,7 +42,7 @@ def main():
                          "signoff with at = {part = [0, 1, 2]}") from None
     scales = points(part)
     vdd, temp = corner()
-    s = Session("fs_scan", circuit(vdd, waves(), extra=SOLVER), includes=CORE)
+    s = Session("fs_scan", circuit(vdd, waves()), includes=CORE)
     errs, codes = [], []
     try:
         for n, scale in enumerate(scales):

@@ -47,7 +47,6 @@ SEGMENTS = 256 // SEG_CODES
 
 MODEL = os.path.join(ROOT, "model", "tdac_model.sv")
 TESTBENCH = os.path.join(ROOT, "benches", "tdac_model_tb.sv")
-SOLVER = ".options klu\n"
 
 # The whole run: code 0's steady state, then codes 0..255, then 255 once more, whose hold phase
 # holds code 255's level. Update n + 1 carries code n; its held level is read in update n + 2.
@@ -66,7 +65,7 @@ def run_segment(seg):
     codes = segment_codes(seg)
     waves = update_waves(codes)
     vdd, temp = corner()
-    s = Session(f"model segment {seg}", circuit(vdd, waves, extra=SOLVER), includes=CORE)
+    s = Session(f"model segment {seg}", circuit(vdd, waves), includes=CORE)
     try:
         k, v8 = replay(s, vdd, temp)
         # start at the lead-in code's operating point with the switch closed
@@ -110,7 +109,7 @@ def fixture(vdd):
            "Vfn fn 0 0.5", "Rfn fn iout 1e15", "Vfh fh 0 0.5", "Rfh fh vhold 1e15",
            "* AC probes (1 A; each measurement sets the magnitudes it uses)",
            "Ian 0 iout dc 0 ac 0", "Iah 0 vhold dc 0 ac 0", "Iaa 0 atest dc 0 ac 0"]
-    return circuit(vdd, extra=SOLVER, dut="\n".join(dut))
+    return circuit(vdd, dut="\n".join(dut))
 
 
 def core_wire_loads():

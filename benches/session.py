@@ -8,7 +8,8 @@ trim that trim.py chose, and so on. Changing temperature uses `option temp=` (a 
 put the deck's .temp back), changing a level uses `alter` on a source.
 
 The deck is signoff's header (models, corner, seed) and netlist (the cells), then the bench's
-circuit. Everything runs in $SIGNOFF_DIR, which keeps the deck and a log of the whole exchange.
+circuit, solved with KLU, ngspice's sparse solver for large circuits (operating points ~3 times
+faster than with the default solver on the extracted array, the same levels to 1 nV: runs/sweep.md). Everything runs in $SIGNOFF_DIR, which keeps the deck and a log of the whole exchange.
 Any ngspice error, a missing value or a session that stops answering raises SpiceError, so the
 bench exits non-zero: a run that can't finish is never a pass.
 """
@@ -66,7 +67,7 @@ class Session:
                 if not os.path.isfile(path):
                     raise SpiceError(f"missing {path}")
                 f.write(f".include {os.path.abspath(path)}\n")  # ngspice runs in SIGNOFF_DIR
-            f.write(f"{circuit}\n.end\n")
+            f.write(f".options klu\n{circuit}\n.end\n")
         self.log = open(os.path.join(self.dir, "session.log"), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.dir, text=True,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,

@@ -189,7 +189,7 @@ def main(includes=(), drivers=False):
                 ops[c] = s.value(iout)
         s.alter_dc("vcode", 0)
         s.save([iout])
-        s.cmd("option method=gear maxord=1 trtol=1000 klu")
+        s.cmd("option method=gear maxord=1 trtol=1000")
         tstop = (256 if drivers else 255) * HOLD
         s.cmd(f"tran 10n {tstop:.9e} 0 {STEP:.4e}")
         data = s.waves([iout], "sweep.txt")

@@ -223,10 +223,10 @@ def transient(s, tstop, names, filename, tmax=2e-9):
     """One transient from the operating point at t = 0 (gear: no trapezoidal ringing on the
     held node); returns the vectors' columns after time. Only `names` and v(iref) (which the
     benches read at t = 0) are kept: every node of the circuit would take up to 1.1 GB. KLU
-    solves the matrix: settle, droop and fs printed the same figures to 5 digits as with the
+    (the session's solver) gave settle, droop and fs the same figures to 5 digits as the
     default solver, in 15-35% less time (runs/benches.md)."""
     s.save(list(dict.fromkeys(list(names) + ["v(iref)"])))
-    s.cmd("option method=gear klu")
+    s.cmd("option method=gear")
     s.cmd(f"tran 0.1n {tstop:.5e} 0 {tmax:.3e}")
     data = s.waves(names, filename)
     s.unsave()

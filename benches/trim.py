@@ -12,14 +12,13 @@ The rows run on 10 fixed-seed mismatch dies at tt: each leg unit draws its own m
 """
 from tdac_bench import (circuit, CORE, core_tester_state, report, run, Session, set_trim,
                         SpiceError, TESTER_TEMP, TESTER_VDD)
-from fs import SOLVER
 from tools import trim
 
 NOMINAL_FS_V = 255 / 256
 
 
 def main():
-    s = Session("trim", circuit(TESTER_VDD, extra=SOLVER), includes=CORE)
+    s = Session("trim", circuit(TESTER_VDD), includes=CORE)
     try:
         s.temp(TESTER_TEMP)
         core_tester_state(s, TESTER_VDD)

@@ -137,7 +137,8 @@ said), its cause, and the fix. Newest last.
     last one's solution), with the sample switch closed, and as one `op` a code from ngspice's own
     start, 40-80% of the codes still fell into gmin stepping. A source that drives nothing, swept
     with the code fixed, needed none (288 iterations for the operating point and 11 points). So
-    the sweep stays a stepped transient: 4 min 25 s a die on the extracted array.
+    the sweep stayed a stepped transient, 4 min 25 s a die on the extracted array, until
+    item 41.
 21. **The sweep through the bit drivers needs 100 ns a code.** Seen (tt, no mismatch, against a
     sweep of 100 ns a code): 50 ns a code read codes 160-255 up to 1.1 mV off (DNL 0.27 LSB where
     the 100 ns sweep gives 0.001 LSB); a Gray-code order, one bit changing a step, with 20 ns holds
@@ -145,8 +146,7 @@ said), its cause, and the fix. Newest last.
     codes 127 and 128. Cause: near full scale the node approaches a new code with a tail of tens of
     ns; probably each unit turned on must first lift its common node by ~0.5 V on its own 0.39 uA
     (not separated in these runs). Fix: 100 ns a code, read 1 ns before the next edge, without
-    bypass: codes 0, 127 and 128 within 2.2 uV of their operating points. Open: the sweep stays over
-    its budget (runs/benches.md) until the DC sweep of item 20 can run.
+    bypass: codes 0, 127 and 128 within 2.2 uV of their operating points. The sweep's time: item 41.
 
 ## Trim, full scale and crossings
 
@@ -310,3 +310,21 @@ said), its cause, and the fix. Newest last.
     the extracted array was taken to cost ~11.5 min a die (a figure through tdac_drv on a loaded
     machine). Fix: sweep lists tdac_array and reads its extraction; with the gates from the bench's
     tables a die takes ~4.4 min (runs/benches.md), and CI ends in ~60 minutes (runs/ci.md).
+41. **The sweep's time: a pseudo-transient continuation in place of a time response.** Item 21's
+    stepped transient spent ~35 timesteps and ~100 Newton iterations a code (9,270 timesteps,
+    26,407 iterations, 183 s at tt with nothing beside it): after every edge ngspice restarts
+    its timestep from a tenth of the next interval and doubles it at most each step, and the
+    node's real settling (~10 ns with an overshoot, the LSB unit's common node) needs ~90 ns of
+    it. The 100 ns reading was also 52 uV short of the operating point at full scale (a slow
+    tail). Attempts (tt, no mismatch, extracted array; runs/sweep.md): relaxed truncation
+    error alone (trtol 50: 134 s; 1000: 103 s, the same readings), a 50 ns step limit (0.23 mV
+    off), 30 ns holds (0.51 mV off), and a code ramp without corners (1.5-3.8 mV off: readings
+    fell between timesteps). Fix: backward Euler (maxord 1) with truncation-error control off
+    and steps of up to 1 us, each code held 4 us: every step damps the node's modes by ~100 and
+    the bias lines' by several, so each code reaches its DC solution rather than following it in
+    time. The code rises as a ramp with a corner at every whole code, so a timestep falls on
+    each reading, and the gates move in the first tenth of the code: 1,797 timesteps, 5,848
+    iterations, 37 s (static_check_uv 0.77 uV at tt, 0.95 uV ss_cold, 0.36 uV ff_hot; 20 codes
+    against their own operating points within 0.8 uV). Through tdac_drv (array_sweep) the
+    drivers' flips inside a 1 us step cost ~13 Newton iterations a timestep; a 10 ns code step
+    in real time, read just before the next one, brings it to ~14,000 iterations (~2 min a run).

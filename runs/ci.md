@@ -30,3 +30,14 @@ printing of signoff/pending only.
 The run of 910f88a is the last commit's but for this record and the pending row's figures
 (documents only): 62 minutes and 456 core-minutes, over the budget as above (signoff/pending:
 ci-time).
+| 2026-12-22 | 91592ae | a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else running | 1443 s (24.0 min); 9,818 s of CPU (user 9,664 + system 154): 164 core-minutes | exit 0. tdac.toml SIGNOFF OPEN: spec 28 of 32 met, the same four open rows; faults 3 of 3 caught. tdac_array.toml SIGNOFF PASS (array_dnl 0.0011 LSB through the drivers) |
+
+The run of 91592ae is the first with the sweep as a pseudo-transient continuation (doc/failures.md,
+item 41): the spec step took 1176 s and the faults 224 s; the 91 sweep dies summed ~93 minutes of
+run time (from the run folders' file times: ~61 s a die, eight side by side), whole 13, fs_scan 11.6, trim 8.7 and model ~6 of wall
+time (8 processes: ~20 core-minutes, and as much again for the fault bits_crossed). The table is
+142d1dc's but for DNL's worst die (0.3728 LSB, ss_cold sample 19, as before), INL 0.2268 LSB (was
+0.2330), sweep_static 0.77 uV (was 52 uV) and array_dnl 0.0011 LSB (was 0.0044). Within 30 minutes
+on 8 cores; 164 core-minutes is over 150 (on 2 cores ~82 minutes, inside CI's 120). The next commit
+solves every session's operating points with KLU (benches/session.py): the sweep at tt took 36.5 s
+in place of ~60 s.
