@@ -60,8 +60,8 @@ Review of the plan
      - CI time
      - each bench timed once with signoff sim (runs/benches.md); .ci/run prints its wall time;
        the model's transistor run in 8 single-thread segments of 32 codes (benches/model.py)
-     - CI 3473 s, 424 core-minutes on 8 cores (runs/ci.md, commit 142d1dc): over budget, see
-       finding A
+     - CI 1267 s, 145 core-minutes on 8 cores (runs/ci.md, commit 1d75cce): inside the budget,
+       see finding A
    * - R8
      - ATEST on the DAC node
      - no ATEST_EN pin: MUXEN = TEST_EN in rtl/tdac_ctrl.sv; ctrl_smoke checks MUXEN low in
@@ -113,11 +113,11 @@ Review of the first cut
      - CI near its time; would not finish on 2 cores once the array is extracted
      - the sweep's method (doc/failures.md, items 20-21; runs/benches.md: each bench's time and peak
        memory, and CI's core-minutes by bench); CI on a fresh clone (runs/ci.md)
-     - not met: the sweep stays a stepped transient of 100 ns a code, ~4.4 min a die on the
-       extracted array with the switch gates set from bench tables, not through tdac_drv (sim);
-       CI 3473 s and 424 core-minutes on 8 cores with the 30-die rows on the extracted array
-       (runs/ci.md, commit 142d1dc) against 30 minutes and 150 core-minutes (signoff/pending:
-       sweep-drivers, ci-time)
+     - met: the sweep is a pseudo-transient continuation (doc/failures.md, item 41; runs/sweep.md),
+       ~37 s a die at tt on the extracted array (was ~4.4 min), within 1 uV of operating points;
+       every session solves with KLU; array_sweep runs through tdac_drv. CI on a fresh clone:
+       1267 s and 145 core-minutes on 8 cores (runs/ci.md, commit 1d75cce), against 30 minutes
+       and 150 core-minutes
    * - B
      - full scale checked at three load values only
      - project row fs_iref_scan: IREF 0.85-1.15 x 10 uA in 63 steps of 0.489% (a fifth of a trim
@@ -155,7 +155,7 @@ Review of the first cut
        finite differences); after one fallback every later .dc point falls back. Tried again on
        the extracted array (item 20 g): 40-80% of code steps fall back with larger iteration
        limits, half steps, a predictor started from the last code, the switch closed or one op
-       a code. Listed (signoff/pending: review-E)
+       a code. The sweep no longer waits for it (item 41). Listed (signoff/pending: review-E)
    * - F
      - review table not where the specification puts it
      - this file, doc/design_review.rst; doc/ is the one documentation folder (failures note

@@ -24,16 +24,16 @@ OpenROAD flow). Design notes: doc/design_review.rst, doc/failures.md; records: r
 
 ## Results
 
-Figures of the CI run of commit 142d1dc (a fresh clone, empty HOME, `CI=true bash .ci/run`, 8
-cores, 2026-12-22; the run of 910f88a printed the same table; runs/ci.md; signoff's build/signoff/tdac/spec/table.md). "ext": the drawn array
-from its extraction, the other blocks as schematics; "sch": schematic; "model": the real-number
-model; "RTL": the logic in Icarus; "routed": the logic after the OpenROAD flow. Worst of the runs
-each row asks for.
+Figures of the CI run of commit 1d75cce (a fresh clone, empty HOME, `CI=true bash .ci/run`, 8
+cores, 2026-12-22: 21 minutes, 145 core-minutes; runs/ci.md; signoff's
+build/signoff/tdac/spec/table.md). "ext": the drawn array from its extraction, the other blocks
+as schematics; "sch": schematic; "model": the real-number model; "RTL": the logic in Icarus;
+"routed": the logic after the OpenROAD flow. Worst of the runs each row asks for.
 
 | Row (limit) | Figure | Where | View |
 |---|---|---|---|
 | dnl: DNL, 256 codes, 30 fixed-seed dies a corner, trimmed (<= 0.8 LSB; stretch 0.5) | 0.373 LSB (90 dies: 0.052-0.373) | ss_cold, sample 19 | ext |
-| inl: endpoint INL, same dies (<= 1.0 LSB) | 0.233 LSB (0.076-0.233) | ss_cold, sample 4 | ext |
+| inl: endpoint INL, same dies (<= 1.0 LSB) | 0.227 LSB (0.072-0.227) | ss_cold, sample 4 | ext |
 | fs_err: full scale of the held level after trim, 27 C (+/-1.5%) | -1.01% (-1.01 to -0.46%) | ff_hot, 1.62 V | ext |
 | fs_drift: the same at -40 C and 85 C (reported) | -3.55% to +2.66% | -40 / 85 C | ext |
 | settle: held level at the end of the sample phase (<= 0.5 LSB) | 0.361 LSB | ss_cold | ext |
@@ -43,7 +43,7 @@ each row asks for.
 | model against the transistors, 256 codes (<= 0.25 LSB) | 0.103 LSB | tt, code 35 | model against ext |
 | logic bench: failures / checks / reset unknowns (0 / >= 256 / 0) | 0 / 1213 / 0 | | RTL |
 | flow: setup / hold slack, router violations (>= 0 / >= 0 ns / 0) | 0.12 / 0.12 ns / 0 | slow and fast, 5% derate | routed |
-| array_dnl (tdac_array.toml): the drawn array alone, no mismatch (<= 0.8 LSB) | 0.0044 LSB | ff_hot | ext |
+| array_dnl (tdac_array.toml): the drawn array alone through the drivers, no mismatch (<= 0.8 LSB) | 0.0011 LSB | ff_hot | ext |
 | trim_span_low / trim_span_high: g(0) <= 0.82, g(15) >= 1.18, 10 dies | 0.822 / 1.172: **unmet** on 3 of 10 each | tt | ext |
 | trim_step: largest trim step, 10 dies (<= 2.5%) | 2.573%: **unmet** on 9 of 10 | tt | ext |
 | trim_prediction: tools/trim.py's prediction (<= 0.25%) | 0.085% | tt | ext |
@@ -54,9 +54,9 @@ each row asks for.
 | mux_ron / mux_cin / mux_leak (<= 5 kOhm / 20 fF / 1 nA) | 2.78 kOhm / 4.92 fF / 0.101 nA | ss_cold / ss_cold / ff_hot | sch |
 
 The rows marked unmet, with three or more recorded attempts each (runs/trim.md, runs/settle.md),
-and the open items (CI time, the DC operating point of design-review finding E, the drivers in the
-static sweep) are on signoff/pending, which CI prints; tdac.toml ends SIGNOFF OPEN for them, and
-tdac_array.toml (the drawn array as a block: DRC, LVS, array_dnl) ends SIGNOFF PASS.
+and the open item (the DC operating point of design-review finding E) are on signoff/pending,
+which CI prints; tdac.toml ends SIGNOFF OPEN for them, and tdac_array.toml (the drawn array as a
+block: DRC, LVS, array_dnl) ends SIGNOFF PASS.
 
 ## Commands
 

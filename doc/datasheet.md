@@ -140,7 +140,7 @@ Each plot is made by doc/plots.py from a run folder under build/plots/ (`make pl
 names the folder and the view, and doc/plots.md lists the runs.
 
 **DNL and INL against code, worst die** ([CI]: the worst DNL of the 91 dies, ss_cold sample 19;
-ext). DNL 0.373 LSB at the major carry 127 -> 128; that die's endpoint INL 0.212 LSB.
+ext). DNL 0.373 LSB at the major carry 127 -> 128; that die's endpoint INL 0.208 LSB.
 
 ![dnl_inl](img/dnl_inl.png)
 
@@ -199,14 +199,14 @@ Over the corners and fixed-seed mismatch where the row asks for it, after trim u
 
 ### Specification rows
 
-[CI] is the CI run of commit 142d1dc (runs/ci.md): every row at the corners and on the mismatch
+[CI] is the CI run of commit 1d75cce (runs/ci.md): every row at the corners and on the mismatch
 dies it names, as signoff's table printed them. The circuits of that commit are those of this page.
 
 | Row | Conditions | Min | Typ | Max | Limit | View, run |
 |---|---|---|---|---|---|---|
 | DNL (dnl) | static sweep, 256 codes, 30 fixed-seed dies at each corner and the nominal die, trimmed | 0.052 | | 0.373 (ss_cold, sample 19) | <= 0.8 LSB | ext, [CI] |
 | DNL, stretch (dnl_stretch) | same runs | | | 0.373 | <= 0.5 LSB | ext, [CI] |
-| INL, endpoint (inl) | same runs | 0.076 | | 0.233 (ss_cold, sample 4) | <= 1.0 LSB | ext, [CI] |
+| INL, endpoint (inl) | same runs | 0.072 | | 0.227 (ss_cold, sample 4) | <= 1.0 LSB | ext, [CI] |
 | DNL and INL of the model's equations, 1,000 dies a corner (no row) | unit spread from 12 block dies a corner | DNL mean 0.142 (ff_hot) | DNL 0.157, INL 0.135 (tt) | DNL 0.658, INL 0.358 (ss_cold) | | model, runs/model_mc.md |
 | Full-scale error of the held level after trim (fs_err) | 27 C; tt, ss, ff at 1.62, 1.80, 1.98 V | -1.009 (ff, 1.62 V) | -0.48 | -0.456 | +/-1.5% | ext, [CI] |
 | Full-scale drift (fs_drift, reported) | -40 C and 85 C, trim picked at 27 C | -3.55 (ff, -40 C) | -3.15 / +2.66 | +2.66 (tt, 85 C) | reported | ext, [CI] |
@@ -223,7 +223,7 @@ dies it names, as signoff's table printed them. The circuits of that commit are 
 | Setup slack of the routed logic (flow_setup) | slow (ss, -40 C, 1.60 V) and fast Liberty corners, 5% derate, 20 ns clock | 0.12 | | | >= 0 ns | routed, [CI] |
 | Hold slack of the routed logic (flow_hold) | same | 0.12 | | | >= 0 ns | routed, [CI] |
 | Violations left by the router (flow_route) | one routed layout | | 0 | | 0 | routed, [CI] |
-| DNL of the drawn array alone (array_dnl, tdac_array.toml) | no mismatch; tt, ss_cold, ff_hot | 0.0015 | | 0.0044 (ff_hot) | <= 0.8 LSB | ext, [CI] |
+| DNL of the drawn array alone (array_dnl, tdac_array.toml) | through tdac_drv, no mismatch; tt, ss_cold, ff_hot | 0.0004 | | 0.0011 (ff_hot) | <= 0.8 LSB | ext, [CI] |
 
 ### The project's rows
 
@@ -245,7 +245,7 @@ dies it names, as signoff's table printed them. The circuits of that commit are 
 | Mux off capacitance on IOUT (mux_cin) | three corners | 4.18 | 4.56 | 4.92 | <= 20 fF | sch, [R4] |
 | Mux off leakage, 1 V across (mux_leak) | ff_hot | | | 0.101 | <= 1 nA | sch, [R4] |
 | Logic as transistors: output bits off their level (ctrl_smoke) | normal and test mode, three corners | | 0 | | 0 | sch, [R7] |
-| Sweep against operating points (sweep_static) | codes 0, 127, 128, 255, tt | | 52.0 | | <= 195 uV | ext, [CI] |
+| Sweep against operating points (sweep_static) | codes 0, 127, 128, 255, tt | | 0.77 | | <= 195 uV | ext, [CI] |
 
 Also measured, no row: full scale over supply at 27 C, 1.62 to 1.98 V: +0.088% (tt), +0.121% (ss),
 +0.082% (ff) of the held level ([R4], ext). The architecture's budget for it is 0.1%: at ss the
@@ -345,7 +345,7 @@ other blocks schematic; "sch": schematic.
 | [R6] | `sweep --corner ss_cold --samples 4 -j 2` | build/plots/sweep | four fixed-seed dies and the nominal die at ss_cold (sch array) |
 | [R7] | `ctrl_smoke --samples 0 -j 2` | build/plots/ctrl_smoke | errors 0 and the logic's delays at three corners |
 | [R8] | `fs_scan --samples 0 -j 2` | build/plots/fs_scan | 63 IREF points in three parts: fs_err -1.180 to +0.832%, worst abs 1.180% at IREF x 0.858, trim 14 (ext) |
-| [CI] | `CI=true bash .ci/run` in a fresh clone of commit 142d1dc, empty HOME, 8 cores (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed) |
+| [CI] | `CI=true bash .ci/run` in a fresh clone of commit 1d75cce, empty HOME, 8 cores (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed) |
 | [R9] | `trim -j 2` | build/plots/trim | 10 fixed-seed dies at tt (the rows' samples): g(0) 0.8134-0.8220, g(15) 1.1723-1.1867, largest step 2.484-2.573%, prediction 0.032-0.085% (ext) |
 
 The bias deck (benches/bias.sp, no row) did not run in [R4]: it reads device names inside the

@@ -1,5 +1,12 @@
 # Bench times, memory and CI's core-minutes
 
+**Later the same day: the sweep as a pseudo-transient continuation** (doc/failures.md, item 41;
+runs/sweep.md) and KLU in every session. The sweep at tt alone: 58 s and 856 MB peak before KLU,
+36.5 s with it (was 4 min 25 s with other runs beside it); array_sweep through tdac_drv at tt,
+before KLU: 124 s, 916 MB (was ~11.5 min).
+CI's measured total is in runs/ci.md; the tables below are the earlier records and estimates,
+kept as they were made.
+
 ## How measured
 
 Each bench once, `/usr/bin/time -v signoff sim signoff/tdac.toml BENCH --corner C --samples 0`

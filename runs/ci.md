@@ -41,3 +41,11 @@ time (8 processes: ~20 core-minutes, and as much again for the fault bits_crosse
 on 8 cores; 164 core-minutes is over 150 (on 2 cores ~82 minutes, inside CI's 120). The next commit
 solves every session's operating points with KLU (benches/session.py): the sweep at tt took 36.5 s
 in place of ~60 s.
+| 2026-12-22 | 1d75cce | a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else running | 1267 s (21.1 min); 8,672 s of CPU (user 8,524 + system 148): 145 core-minutes | exit 0. tdac.toml SIGNOFF OPEN: spec 28 of 32 met (open: trim_span_low, trim_span_high, trim_step, settle_hot_lowv: signoff/pending); faults 3 of 3 caught. tdac_array.toml SIGNOFF PASS |
+
+The run of 1d75cce (KLU in every session) is inside the budget: 21 minutes on 8 cores and 145
+core-minutes against 30 and 150 (on a 2-core machine ~73 minutes of CPU-bound work, inside CI's
+120-minute limit). Its table is 91592ae's row by row but for sweep_static (0.77376 against 0.77336
+uV); the spec step took 1020 s, the faults 205 s, tdac_array.toml's spec step 175 s. The commit
+after it changes documents and records only (the datasheet's and README's figures from this run,
+doc/img/dnl_inl.png from its sweep folders, the review table, signoff/pending without ci-time).

@@ -42,3 +42,20 @@ Checks of the taken method through signoff (`signoff sim ... --out /tmp/...`, th
 | sweep, ff_hot, nominal and 2 dies (same) | 109 s, 162 s for three runs | DNL 0.082, 0.102; INL 0.117, 0.122; static_check_uv 0.26-0.36 |
 | the previous bench (commit 51414ce), ss_cold, the same 2 dies (`-j 3`) | 162 s, 449 s for three runs | DNL 0.115, 0.127; INL 0.109, 0.135; static_check_uv 39.3-39.5; levels within 39.5 uV of the new bench's |
 | array_sweep, tt (`signoff/tdac_array.toml`, through tdac_drv) | 124 s, 123 s | DNL 0.00053, INL 0.0235 LSB, static_check_uv 0.039 |
+
+## Operating points: solver and options (same circuit, tt, nominal, four side by side)
+
+The tester's replay (two operating points), then one `op` at each of codes 255, 0, 127 and 128
+(each from ngspice's own start; "gmin" counts the fallback notes in its output), seconds each:
+
+| Options | Replay | 255 | 0 | 127 | 128 | V(IOUT) at 255 |
+|---|---|---|---|---|---|---|
+| none (the sparse solver) | 3.9 | 3.72 (gmin 2) | 1.99 (0) | 3.72 (2) | 4.09 (2) | 0.992394136 |
+| noopiter | 2.9 | 3.70 (2) | 3.42 (2) | 3.73 (2) | 3.48 (2) | 0.992394136 |
+| gminfactor=100 | 3.9 | 5.54 (2) | 2.28 (0) | 4.91 (2) | 5.69 (2) | 0.992394135 |
+| **klu (taken for every session)** | **1.0** | **1.30 (2)** | **0.25 (0)** | **1.29 (2)** | **1.20 (2)** | **0.992394136** |
+
+The levels agree to 1 nV (128: 0.498230854 against 0.498230855 V). With KLU in the session's deck,
+the committed sweep at tt (`signoff sim signoff/tdac.toml sweep --corner tt --samples 0 -j 1`,
+nothing beside it) took 36.5 s in place of 58-66 s, with the same figures (static_check_uv 0.774);
+fs (5 runs), atest_offset and headroom at tt printed the same figures as CI's run of 91592ae.
