@@ -25,8 +25,8 @@ OpenROAD flow). Design notes: doc/design_review.rst, doc/failures.md; records: r
 ## Results
 
 Figures of the CI run of commit 1d75cce (a fresh clone, empty HOME, `CI=true bash .ci/run`, 8
-cores, 2026-12-22: 21 minutes, 145 core-minutes; runs/ci.md; signoff's
-build/signoff/tdac/spec/table.md). "ext": the drawn array from its extraction, the other blocks
+cores, 2026-12-22: 21 minutes, 145 core-minutes; the run of f74718d printed the same tables in 23
+minutes and 154 core-minutes; runs/ci.md; signoff's build/signoff/tdac/spec/table.md). "ext": the drawn array from its extraction, the other blocks
 as schematics; "sch": schematic; "model": the real-number model; "RTL": the logic in Icarus;
 "routed": the logic after the OpenROAD flow. Worst of the runs each row asks for.
 
@@ -54,9 +54,9 @@ as schematics; "sch": schematic; "model": the real-number model; "RTL": the logi
 | mux_ron / mux_cin / mux_leak (<= 5 kOhm / 20 fF / 1 nA) | 2.78 kOhm / 4.92 fF / 0.101 nA | ss_cold / ss_cold / ff_hot | sch |
 
 The rows marked unmet, with three or more recorded attempts each (runs/trim.md, runs/settle.md),
-and the open item (the DC operating point of design-review finding E) are on signoff/pending,
-which CI prints; tdac.toml ends SIGNOFF OPEN for them, and tdac_array.toml (the drawn array as a
-block: DRC, LVS, array_dnl) ends SIGNOFF PASS.
+and the open items (CI's core-minutes at their limit of 150, the DC operating point of
+design-review finding E) are on signoff/pending, which CI prints; tdac.toml ends SIGNOFF OPEN for
+them, and tdac_array.toml (the drawn array as a block: DRC, LVS, array_dnl) ends SIGNOFF PASS.
 
 ## Commands
 

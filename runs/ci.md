@@ -49,3 +49,13 @@ core-minutes against 30 and 150 (on a 2-core machine ~73 minutes of CPU-bound wo
 uV); the spec step took 1020 s, the faults 205 s, tdac_array.toml's spec step 175 s. The commit
 after it changes documents and records only (the datasheet's and README's figures from this run,
 doc/img/dnl_inl.png from its sweep folders, the review table, signoff/pending without ci-time).
+| 2026-12-22 | f74718d | a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else of this project running | 1391 s (23.2 min); 9,263 s of CPU (user 9,117 + system 147): 154 core-minutes | exit 0; the same verdicts and the same tables as 1d75cce, row by row; faults 3 of 3 and 1 of 1 caught |
+
+f74718d changes documents and signoff/pending only against 1d75cce, so the two runs measure the
+same code: 21.1 and 23.2 minutes, 145 and 154 core-minutes. The wall time is inside 30 minutes;
+the core-minutes sit at the limit of 150 and passed it on the second run (signoff/pending:
+ci-time). Tried after it, at tt on the extracted array (runs/sweep.md, last section), and not
+taken: longer timesteps in the model bench's transistor segments (5 ns in place of 2 ns: 14
+core-minutes for the bench, but held levels up to 220 uV off), device bypass in the sweep (-18% of
+its time, readings 15.6 uV off operating points), and 3-3.5 us holds in the sweep (-9% where no
+step was rejected, but 2-3 times the iterations where one was).

@@ -59,3 +59,24 @@ The levels agree to 1 nV (128: 0.498230854 against 0.498230855 V). With KLU in t
 the committed sweep at tt (`signoff sim signoff/tdac.toml sweep --corner tt --samples 0 -j 1`,
 nothing beside it) took 36.5 s in place of 58-66 s, with the same figures (static_check_uv 0.774);
 fs (5 runs), atest_offset and headroom at tt printed the same figures as CI's run of 91592ae.
+
+## After CI: smaller sweeps and other savings tried (not taken)
+
+Same harness and circuit (gate tables, tt, nominal), "vs op" over the same 20 codes:
+
+| Variant | Tran (s) | Iterations | Timesteps (rejected) | vs op |
+|---|---|---|---|---|
+| taken method (4 us, 1 us steps), four side by side | 33.6 | 5,848 | 1,797 (0) | 0.8 uV |
+| the same, eight side by side (8 runs) | 31.3-39.7 | | | |
+| 3.5 us holds, gates over +0.02..0.10 | 63.3 | 13,402 | 1,750 (52) | 1.8 uV |
+| 3.5 us holds, gates at the taken method's times (+0.0229..0.1143) | 32.5 | 5,329 | 1,542 (0) | 2.8 uV |
+| 3 us holds, gates over +0.02..0.10 | 96.8 | 19,106 | 1,938 (99) | 3.5 uV |
+| 3 us holds, gates at +0.027..0.133 | 35.0 | 5,341 | 1,542 (0) | 4.8 uV |
+| 2.5 us holds, gates at +0.032..0.16 | 32.7 | 4,828 | 1,287 (0) | 11.6 uV |
+| 4 us, 1.33 us steps | 115.8 | 19,705 | 1,950 (102) | 1.3 uV |
+| taken method with device bypass (bypass=1) | 25.3 (30.9 without, side by side) | 5,849 | 1,797 (0) | 15.6 uV |
+
+The model bench with 5 ns in place of 2 ns as its segments' largest timestep (`signoff sim
+signoff/tdac.toml model --corner tt --samples 0`, 8 workers, nothing else running): 176 s wall,
+833 s CPU; the transistors' held levels moved by up to 220 uV (code 127; mean +10 uV) and
+max_err_lsb read 0.071 at code 251 in place of 0.103 at code 35: not taken.
