@@ -9,7 +9,9 @@ put the deck's .temp back), changing a level uses `alter` on a source.
 
 The deck is signoff's header (models, corner, seed) and netlist (the cells), then the bench's
 circuit, solved with KLU, ngspice's sparse solver for large circuits (operating points ~3 times
-faster than with the default solver on the extracted array, the same levels to 1 nV: runs/sweep.md). Everything runs in $SIGNOFF_DIR, which keeps the deck and a log of the whole exchange.
+faster than with the default solver on the extracted array, the same levels to 1 nV:
+runs/sweep.md). Everything runs in $SIGNOFF_DIR, which keeps the deck and a log of the whole
+exchange.
 Any ngspice error, a missing value or a session that stops answering raises SpiceError, so the
 bench exits non-zero: a run that can't finish is never a pass.
 """

@@ -109,14 +109,10 @@ def d_table(k):
 def core_circuit(vdd):
     """tdac_core with tdac_bench's drives and loads; D0..D7 from the code (a step every HOLD)."""
     steps = " ".join(f"{c * HOLD:.9e} {c - 1} {c * HOLD + D_STEP:.9e} {c}" for c in range(1, 256))
-    text = tdac_bench.circuit(vdd)
-    for k in range(8):
-        table = ", ".join(f"{c:g}, {v:g}" for c, v in d_table(k))
-        line = f"Vwd{k} d{k}w 0 0"
-        if line not in text:
-            raise SpiceError(f"tdac_bench.circuit has no '{line}'")
-        text = text.replace(line, f"Bwd{k} d{k}w 0 V = v(vdd)*pwl(v(code), {table})")
-    return text + f"\nVcode code 0 DC 0 PWL(0 0 {steps} {256 * HOLD:.9e} 255)\n"
+    drives = {f"d{k}": "v(vdd)*pwl(v(code), " + ", ".join(f"{c:g}, {v:g}" for c, v in d_table(k))
+              + ")" for k in range(8)}
+    return (tdac_bench.circuit(vdd, drives=drives)
+            + f"\nVcode code 0 DC 0 PWL(0 0 {steps} {256 * HOLD:.9e} 255)\n")
 
 
 def tester_state(s, vdd):
@@ -160,18 +156,15 @@ def main(includes=(), drivers=False):
     tdac_core's drivers in place of the gate tables."""
     vdd, temp = corner()
     flat = array_is_drawn()
-    if drivers:
-        top = "xcore."
-        s = Session("sweep", core_circuit(vdd), includes=CORE + list(includes))
+    if drivers:   # tdac_core's own pins: replay's default states
+        top, text, states = "xcore.", core_circuit(vdd), ()
+        includes = CORE + list(includes)
     else:
-        top = ""
-        s = Session("sweep", circuit(vdd), includes=includes)
+        top, text, states = "", circuit(vdd), (tester_state, run_state)
+    s = Session("sweep", text, includes=includes)
     iout = f"v({top}iout)"
     try:
-        if drivers:
-            k, v8 = replay(s, vdd, temp)
-        else:
-            k, v8 = replay(s, vdd, temp, tester_state, run_state)
+        k, v8 = replay(s, vdd, temp, *states)
         s.alter_dc("vcode", 255)
         s.cmd("op")
         op = {

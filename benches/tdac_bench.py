@@ -105,18 +105,22 @@ XCORE = ("Xcore vdd 0 iref t0 t1 t2 t3 d0 d1 d2 d3 d4 d5 d6 d7 phi muxen vhold a
          "tdac_core")
 
 
-def circuit(vdd, waves=None, extra="", dut=XCORE):
+def circuit(vdd, waves=None, extra="", dut=XCORE, drives=None):
     """The core with its drives and loads. waves: pin -> [(time, 0/1), ...] for a transient.
-    dut: what the drives and loads connect to (tdac_core unless a bench wires the blocks itself,
-    on the same node names)."""
-    waves = waves or {}
+    drives: pin -> a behavioural source's expression, in place of the pin's waveform source
+    (benches/sweep.py: D0..D7 from the code). dut: what the drives and loads connect to
+    (tdac_core unless a bench wires the blocks itself, on the same node names)."""
+    waves, drives = waves or {}, drives or {}
     lines = ["Vsup vdd 0 {vdd}".replace("{vdd}", repr(vdd)),
              "Iref vdd iref 10u", "Rref iref 0 100meg"]
     for b in range(4):
         lines += [f"Vt{b} t{b}s 0 0", f"Rt{b} t{b}s t{b} 1k"]
     for p in PINS:
-        body = pwl(waves[p], vdd) if p in waves else "0"
-        lines += [f"Vw{p} {p}w 0 {body}", f"Vo{p} {p}s {p}w 0", f"R{p} {p}s {p} 1k"]
+        if p in drives:
+            lines.append(f"Bw{p} {p}w 0 V = {drives[p]}")
+        else:
+            lines.append(f"Vw{p} {p}w 0 {pwl(waves[p], vdd) if p in waves else '0'}")
+        lines += [f"Vo{p} {p}s {p}w 0", f"R{p} {p}s {p} 1k"]
     lines.append(dut)
     return "\n".join(lines) + "\n" + COMPARATOR_AND_PAD + extra
 

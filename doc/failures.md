@@ -326,5 +326,5 @@ said), its cause, and the fix. Newest last.
     each reading, and the gates move in the first tenth of the code: 1,797 timesteps, 5,848
     iterations, 37 s (static_check_uv 0.77 uV at tt, 0.95 uV ss_cold, 0.36 uV ff_hot; 20 codes
     against their own operating points within 0.8 uV). Through tdac_drv (array_sweep) the
-    drivers' flips inside a 1 us step cost ~13 Newton iterations a timestep; a 10 ns code step
+    drivers' flips inside a 1 us step cost ~14 Newton iterations a timestep; a 10 ns code step
     in real time, read just before the next one, brings it to ~14,000 iterations (~2 min a run).
