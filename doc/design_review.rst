@@ -60,8 +60,8 @@ Review of the plan
      - CI time
      - each bench timed once with signoff sim (runs/benches.md); .ci/run prints its wall time;
        the model's transistor run in 8 single-thread segments of 32 codes (benches/model.py)
-     - CI 1267-1391 s, 145-154 core-minutes on 8 cores (runs/ci.md, commits 1d75cce and
-       f74718d): wall time inside the budget, core-minutes at its limit; see finding A
+     - CI 1267-1391 s, 145-154 core-minutes on 8 cores (runs/ci.md, commits 1d75cce, f74718d
+       and b346b9e): wall time inside the budget, core-minutes at its limit; see finding A
    * - R8
      - ATEST on the DAC node
      - no ATEST_EN pin: MUXEN = TEST_EN in rtl/tdac_ctrl.sv; ctrl_smoke checks MUXEN low in
@@ -116,9 +116,9 @@ Review of the first cut
      - wall time met, core-minutes at the limit: the sweep is a pseudo-transient continuation
        (doc/failures.md, item 41; runs/sweep.md), ~37 s a die at tt on the extracted array (was
        ~4.4 min), within 1 uV of operating points; every session solves with KLU; array_sweep runs
-       through tdac_drv. Two CI runs of the same code on a fresh clone, 8 cores: 1267 and 1391 s,
-       145 and 154 core-minutes (runs/ci.md, commits 1d75cce and f74718d), against 30 minutes and
-       150 core-minutes (signoff/pending: ci-time)
+       through tdac_drv. Three CI runs of the same circuits on a fresh clone, 8 cores: 1267-1391 s,
+       145, 154 and 149 core-minutes (runs/ci.md, commits 1d75cce, f74718d, b346b9e), against 30
+       minutes and 150 core-minutes (signoff/pending: ci-time)
    * - B
      - full scale checked at three load values only
      - project row fs_iref_scan: IREF 0.85-1.15 x 10 uA in 63 steps of 0.489% (a fifth of a trim

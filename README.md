@@ -25,11 +25,11 @@ OpenROAD flow). Design notes: doc/design_review.rst, doc/failures.md; records: r
 ## Results
 
 Figures of the CI run of commit 1d75cce (a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores,
-2026-12-22: 21 minutes, 145 core-minutes; the run of f74718d printed the same tables in 23 minutes
-and 154 core-minutes; runs/ci.md; signoff's build/signoff/tdac/spec/table.md). "ext": the drawn
-array from its extraction, the other blocks as schematics; "sch": schematic; "model": the
-real-number model; "RTL": the logic in Icarus; "routed": the logic after the OpenROAD flow. Worst of
-the runs each row asks for.
+2026-12-22: 21 minutes, 145 core-minutes; the runs of f74718d and b346b9e printed the same tables in
+23 and 22.5 minutes, 154 and 149 core-minutes; runs/ci.md; signoff's
+build/signoff/tdac/spec/table.md). "ext": the drawn array from its extraction, the other blocks as
+schematics; "sch": schematic; "model": the real-number model; "RTL": the logic in Icarus; "routed":
+the logic after the OpenROAD flow. Worst of the runs each row asks for.
 
 | Row (limit) | Figure | Where | View |
 |---|---|---|---|

@@ -59,3 +59,8 @@ taken: longer timesteps in the model bench's transistor segments (5 ns in place 
 core-minutes for the bench, but held levels up to 220 uV off), device bypass in the sweep (-18% of
 its time, readings 15.6 uV off operating points), and 3-3.5 us holds in the sweep (-9% where no
 step was rejected, but 2-3 times the iterations where one was).
+| 2026-12-22 | b346b9e | a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else of this project running | 1353 s (22.5 min); 8,947 s of CPU (user 8,790 + system 157): 149 core-minutes | exit 0; the same verdicts and tables as f74718d, row by row; faults 3 of 3 and 1 of 1 caught |
+
+b346b9e changes how benches/sweep.py builds its drivers circuit (through tdac_bench.circuit's
+drives; the netlists are byte-identical) and documents. Three runs of the same circuits and
+methods: 145, 154 and 149 core-minutes, 21-23 minutes (signoff/pending: ci-time).
