@@ -1,6 +1,6 @@
-bias: the reference and one MSB unit at code 255, trim 8 (design review R2)
-* Prints vout (the DAC node), vbp, vbc, viref, the supply current, and for one unit of bit 7 the
-* source's and the cascode's Vsd and Vsd - Vdsat (src_margin, cas_margin) and the switch's common
+bias: the reference and bit 7 at code 255, trim 8 (design review R2)
+* Prints vout (the DAC node), vbp, vbc, viref, the supply current, and for bit 7 a unit
+* source's and the bit's cascode's Vsd and Vsd - Vdsat (src_margin, cas_margin) and the switch's common
 * node over IOUT. No row: run it at a corner and supply (make bench B=bias C=ss_cold, or signoff
 * sim ... --at vdd=1.62) to see headroom; vout at 1.62 V against 1.98 V is the supply
 * sensitivity of full scale (budget 0.1%).
@@ -27,11 +27,11 @@ echo "vbp = $&v(vbp)"
 echo "vbc = $&v(vbc)"
 echo "viref = $&v(iref)"
 echo "ivdd_ua = $&ivdd"
-let vsd_s = v(vdd)-v(xarr.xb7.xa.xa.xa.xa.xa.xa.xa.x)
-let vdsat_s = @m.xarr.xb7.xa.xa.xa.xa.xa.xa.xa.xms.msky130_fd_pr__pfet_01v8[vdsat]
-let vsd_c = v(xarr.xb7.xa.xa.xa.xa.xa.xa.xa.x)-v(xarr.xb7.xa.xa.xa.xa.xa.xa.xa.c)
-let vdsat_c = @m.xarr.xb7.xa.xa.xa.xa.xa.xa.xa.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let cn = v(xarr.xb7.xa.xa.xa.xa.xa.xa.xa.c)-v(iout)
+let vsd_s = v(vdd)-v(xarr.x7)
+let vdsat_s = @m.xarr.xs7.xa.xa.xa.xa.xa.xa.xa.xms.msky130_fd_pr__pfet_01v8[vdsat]
+let vsd_c = v(xarr.x7)-v(xarr.c7)
+let vdsat_c = @m.xarr.xmc7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let cn = v(xarr.c7)-v(iout)
 let ms = vsd_s-vdsat_s
 let mc = vsd_c-vdsat_c
 echo "src_vsd = $&vsd_s"

@@ -1,7 +1,7 @@
-"""headroom: the MSB unit's headroom at full scale on a trimmed die (design review R2).
+"""headroom: bit 7's headroom at full scale on a trimmed die (design review R2).
 
 Row headroom_hot_lowv (ss at 85 C, 1.62 V, res and cap high: the crossing where the load is
-largest and the devices' Vdsat highest): cas_margin_v >= 0, the cascode of one bit-7 unit
+largest and the devices' Vdsat highest): cas_margin_v >= 0, bit 7's cascode
 saturated at code 255 with the trim the tester picked. Also prints src_margin_v (its source),
 common_minus_out_v (the output switch's common node over IOUT), v_iout, trim_code, and the same
 three margins at the tester's own reading (27 C, 1.80 V, trim 8: tester_*), where an untrimmed
@@ -11,18 +11,18 @@ tester (doc/failures.md, item 9), so this bench replays the tester first (benche
 and reads the margins at the picked trim, at an operating point: code 255, sample switch closed,
 mux off.
 """
-from tdac_bench import (argv_includes, CORE, circuit, corner, replay, report, run, Session,
-                        set_override)
+from tdac_bench import (argv_includes, CORE, circuit, corner, MSB_C, MSB_CAS, MSB_SRC, MSB_X,
+                        replay, report, run, Session, set_override)
 from tools.measure import unit_margins
 
-UNIT = "xcore.xarr.xb7.xa.xa.xa.xa.xa.xa.xa"
-SRC = f"@m.{UNIT}.xms.msky130_fd_pr__pfet_01v8[vdsat]"
-CAS = f"@m.{UNIT}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+SRC = f"@m.xcore.{MSB_SRC}.msky130_fd_pr__pfet_01v8[vdsat]"
+CAS = f"@m.xcore.{MSB_CAS}.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 
 
 def margins(s):
     """(source Vsd - Vdsat, cascode Vsd - Vdsat, common node - IOUT, V(IOUT)) at the last op."""
-    x, c, out = s.value(f"v({UNIT}.x)"), s.value(f"v({UNIT}.c)"), s.value("v(xcore.iout)")
+    x, c = s.value(f"v(xcore.{MSB_X})"), s.value(f"v(xcore.{MSB_C})")
+    out = s.value("v(xcore.iout)")
     return (*unit_margins(s.value("v(vdd)"), x, c, out, s.value(SRC), s.value(CAS)), out)
 
 

@@ -3,7 +3,7 @@
 Rows: dnl, dnl_stretch, inl (30 fixed-seed dies at each corner) and, through array_sweep.py,
 array_dnl. Prints dnl_lsb and inl_lsb (endpoint, magnitudes), static_check_uv, trim_code, v_iref,
 and the operating point at code 255 that design-review finding R2 asks for: v_iout_255, v_vbp,
-v_vbc, and for one MSB unit the source's and the cascode's Vds - Vdsat (on the extracted array,
+v_vbc, and for bit 7 a unit source's and the cascode's Vds - Vdsat (on the extracted array,
 which has no device names, their Vsd) and the switch's common node over IOUT.
 
 Two circuits, one method:
@@ -34,10 +34,9 @@ import numpy as np
 
 import tdac_bench
 from tdac_bench import (argv_includes, env, array_is_drawn, COMPARATOR_AND_PAD, CORE, corner,
-                        MSB_FLAT, replay, report, run, Session, SpiceError)
+                        MSB_C, MSB_CAS, MSB_SRC, MSB_X, replay, report, run, Session, SpiceError)
 from tools.measure import dnl_inl, samples_at
 
-MSB = "xarr.xb7.xa.xa.xa.xa.xa.xa.xa"   # one unit of bit 7
 HOLD = 4e-6                              # time at each code (s)
 STEP = 1e-6                              # largest timestep (s): HOLD/4, no rejected steps at tt
 EDGE = (0.02, 0.06, 0.10)                # gate moves, in codes after the whole code (docstring)
@@ -127,21 +126,20 @@ def run_state(s, vdd):
 
 
 def msb_op(s, flat, top=""):
-    """R2's operating point of one MSB unit at code 255. On the schematic: the source's and the
+    """R2's operating point of bit 7 at code 255. On the schematic: a unit source's and the bit's
     cascode's Vds - Vdsat and the common node over IOUT. On the extracted array there are no
     device names to read Vdsat from, so the bench prints the source's and the cascode's Vsd."""
+    x, c = f"{top}{MSB_X}", f"{top}{MSB_C}"
     if flat:
-        x, c = f"{top}xarr.{MSB_FLAT}_x", f"{top}xarr.{MSB_FLAT}_c"
         return {"msb_src_vsd_v": s.value(f"v(vdd)-v({x})"),
                 "msb_cas_vsd_v": s.value(f"v({x})-v({c})"),
                 "msb_common_over_out_v": s.value(f"v({c})-v({top}iout)")}
-    u = top + MSB
     return {
         "msb_src_margin_v": s.value(
-            f"v(vdd)-v({u}.x)-@m.{u}.xms.msky130_fd_pr__pfet_01v8[vdsat]"),
+            f"v(vdd)-v({x})-@m.{top}{MSB_SRC}.msky130_fd_pr__pfet_01v8[vdsat]"),
         "msb_cas_margin_v": s.value(
-            f"v({u}.x)-v({u}.c)-@m.{u}.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"),
-        "msb_common_over_out_v": s.value(f"v({u}.c)-v({top}iout)")}
+            f"v({x})-v({c})-@m.{top}{MSB_CAS}.msky130_fd_pr__pfet_01v8_lvt[vdsat]"),
+        "msb_common_over_out_v": s.value(f"v({c})-v({top}iout)")}
 
 
 def nearest_gap(t, times):

@@ -50,15 +50,24 @@ XML2 co2 co2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 """
 
 
-# One MSB unit of the drawn array: its x and c carry these labels (layout/tdac_array.py), so the
-# flat extracted netlist names them xb7_xa_..._x and _c where the schematic has xb7.xa....x.
-MSB_FLAT = "xb7_xa_xa_xa_xa_xa_xa_xa"
+# Bit 7 inside tdac_array: its sources' drain line and its common node. The drawn array labels
+# both nets (layout/tdac_array.py), so the extracted netlist names them as the schematic does.
+MSB_X, MSB_C = "xarr.x7", "xarr.c7"
+# One unit source of bit 7 and bit 7's cascode, by the schematic's device names (the flat
+# extracted netlist has no such names).
+MSB_SRC = "xarr.xs7.xa.xa.xa.xa.xa.xa.xa.xms"
+MSB_CAS = "xarr.xmc7"
 
 
 def array_is_drawn():
-    """True when $SIGNOFF_NETLIST holds the drawn array (flat, extracted), not its schematic."""
+    """True when $SIGNOFF_NETLIST holds the drawn array (flat, extracted), not its schematic:
+    the schematic defines the unit source tdac_src, the extraction has no subcircuit below the
+    array."""
     with open(env("SIGNOFF_NETLIST")) as f:
-        return f"{MSB_FLAT}_x" in f.read()
+        text = f.read().lower()
+    if ".subckt tdac_array" not in text:
+        raise SpiceError(f"no tdac_array in {env('SIGNOFF_NETLIST')}")
+    return ".subckt tdac_src" not in text
 
 
 def argv_includes():

@@ -3,8 +3,8 @@
 Rows: main_typ (tt), main_corners (every corner), power (tt). Prints track_err_lsb (the worst held
 level off the line through the held levels of codes 0 and 255, over full-scale, major-carry and
 1-LSB steps), power_uw (VDD, with IREF, which the platform draws from VDD), trim_code, v_iref,
-v_atest_trim8, and what design-review R3 asks for at full scale: v_iout_255 and msb_cas_vsd (an MSB
-unit's cascode Vsd) at the end of the first sample phase at code 255.
+v_atest_trim8, and what design-review R3 asks for at full scale: v_iout_255 and msb_cas_vsd (bit 7's
+cascode Vsd) at the end of the first sample phase at code 255.
 
 The circuit: tdac_core (spice/tdac_core.sp) with tdac_ctrl, synthesised to sky130_fd_sc_hd by
 `make logic` (build/logic/tdac_ctrl.spice) and simulated as the kit cells' transistors. Every logic
@@ -21,7 +21,7 @@ and normal mode follow in the same session: a reset, then 20 updates, each code 
 """
 import os
 
-from tdac_bench import (alter_pwl, array_is_drawn, COMPARATOR_AND_PAD, CORE, corner, MSB_FLAT,
+from tdac_bench import (alter_pwl, COMPARATOR_AND_PAD, CORE, corner, MSB_C, MSB_X,
                         replay, report, ROOT, run, Session, SpiceError, T_SETTLE, TESTER_VDD,
                         transient, update_start, update_waves)
 from tools.measure import mean_power_uw, samples_at, track_err_lsb
@@ -30,12 +30,10 @@ LOGIC = os.path.join(ROOT, "build", "logic", "tdac_ctrl.spice")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
                      "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 LOGIC_PINS = [f"code_in{k}" for k in range(8)] + ["sample_in", "test_en", "tclk", "rst_n"]
-MSB = "xcore.xarr.xb7.xa.xa.xa.xa.xa.xa.xa"
 def msb_nodes():
-    """v() names of one MSB unit's source drain and common node, schematic or extracted."""
-    if array_is_drawn():
-        return f"v(xcore.xarr.{MSB_FLAT}_x)", f"v(xcore.xarr.{MSB_FLAT}_c)"
-    return f"v({MSB}.x)", f"v({MSB}.c)"
+    """v() names of bit 7's source drain line and common node (the same in both views)."""
+    return f"v(xcore.{MSB_X})", f"v(xcore.{MSB_C})"
+
 # full-scale, major-carry (127/128, 63/64, 191/192) and 1-LSB steps; codes 0 and 255 for the line
 CODES = [0, 255, 0, 127, 128, 127, 128, 129, 255, 254, 255, 0, 1, 0, 64, 63, 192, 191, 255, 0]
 
