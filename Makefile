@@ -2,7 +2,7 @@
 #   make          the whole circuit at typical (benches/whole.py through signoff sim), its figures
 #   make test     the product code's tests, then signoff run on each configuration in signoff/
 #   make logic    tdac_ctrl synthesised to sky130_fd_sc_hd and written as a SPICE netlist
-#   make layout   the drawn array, build/gds/tdac_array.gds (layout/tdac_array.py, klayout.db)
+#   make layout   every drawn block, build/gds/<block>.gds from layout/<block>.py (klayout.db)
 #   make logic-bench  the logic's self-checking bench and reset test around the model (Icarus)
 #   make flow     tdac_ctrl through the stock OpenROAD flow, sky130hd, slow and fast (flow/run.sh)
 # Longer runs, recorded under runs/ when made:
@@ -24,6 +24,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all main logic logic-bench flow layout test pytest signoff bench crossings atest-offset plots model-mc clean
 
+# Every drawn block's GDS, and what a simulation of signoff/tdac.toml needs built first: the
+# configuration gives the drawn blocks their layout keys (their extraction is what the benches
+# simulate) and the whole bench reads the logic's netlist.
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+SIM_DEPS := logic layout
+
 all: main
 
 logic: build/logic/tdac_ctrl.spice
@@ -32,18 +38,18 @@ build/logic/tdac_ctrl.spice: rtl/tdac_ctrl.sv rtl/synth.tcl rtl/spice_ports.py
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 
-logic-bench:
+logic-bench: $(SIM_DEPS)
 	signoff sim signoff/tdac.toml logic --out build/logic-bench
 
 flow:
 	bash flow/run.sh
 
-layout: build/gds/tdac_array.gds
+layout: $(LAYOUTS)
 
-build/gds/tdac_array.gds: layout/tdac_array.py
-	$(PYTHON_EXE) layout/tdac_array.py
+build/gds/%.gds: layout/%.py
+	$(PYTHON_EXE) $<
 
-main: logic
+main: $(SIM_DEPS)
 	signoff sim signoff/tdac.toml whole --corner tt --samples 0
 
 pytest:
@@ -51,7 +57,7 @@ pytest:
 
 # Every configuration side by side (the drawn array's three sweeps overlap tdac's runs), each
 # into its own log, printed whole once both end; fails if any run fails or prints no verdict.
-signoff: logic layout
+signoff: $(SIM_DEPS)
 	@mkdir -p build; pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
 	  status=0; for p in $$pids; do wait $$p || status=1; done; \
@@ -63,7 +69,7 @@ test: pytest signoff
 
 B ?= whole
 C ?= tt
-bench: logic
+bench: $(SIM_DEPS)
 	signoff sim signoff/tdac.toml $(B) --corner $(C) --samples 0
 
 # The crossings: each block's shortest bench (bias, sh_*, mux_ron; settle for the drivers), the
@@ -71,7 +77,7 @@ bench: logic
 # with the least headroom. Two ngspice runs at a time; each run's log stays under build/crossings/.
 CROSSINGS := ss_cold_rlow,ss_hot_lowv,ff_hot_lowv,ff_cold_highv,tt_rchigh,tt_rclow
 CROSSING_BENCHES := bias headroom fs settle sh_ron sh_leak sh_pedestal mux_ron
-crossings:
+crossings: $(SIM_DEPS)
 	mkdir -p build
 	set -o pipefail; signoff sim crossings/tdac_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
 		--out build/crossings/blocks | tee build/crossings-blocks.log
@@ -80,7 +86,7 @@ crossings:
 
 # The bench writes the file in its run folder even when the fresh figure disagrees with the
 # committed one (the row atest_offset_record fails then); the copy fails if the run made none.
-atest-offset:
+atest-offset: $(SIM_DEPS)
 	-signoff sim signoff/tdac.toml atest_offset --corner tt --samples 0 --out build/atest_offset
 	cp build/atest_offset/spec/atest_offset/tt/atest_offset.toml tools/atest_offset.toml
 
@@ -94,7 +100,7 @@ PLOTS := build/plots
 PLOT_DIES ?= 4
 FS_TEMPS := -40 -10 27 55 85
 FS_RUNS := $(foreach t,$(FS_TEMPS),$(foreach v,1.62 1.8 1.98,$(PLOTS)/fs_temp/spec/fs/tt_temp_$(t).0_vdd_$(v)))
-plots: layout
+plots: $(SIM_DEPS)
 	mkdir -p $(PLOTS)
 	-signoff sim signoff/tdac.toml sweep --corner ss_cold --samples $(PLOT_DIES) -j 2 --out $(PLOTS)/sweep
 	-signoff sim signoff/tdac.toml fs --corner tt --samples 0 --at temp=$(subst $() ,$(comma),$(FS_TEMPS)) \
@@ -114,7 +120,7 @@ MC_CORNERS ?= tt,ss_cold,ff_hot
 MC_JOBS ?= 3
 MC_RUN = signoff sim signoff/tdac.toml model_bits --corner $(MC_CORNERS) --samples $(MC_SAMPLES) \
 	-j $(MC_JOBS) --out build/model_mc
-model-mc: layout
+model-mc: $(SIM_DEPS)
 	rm -rf build/model_mc
 	$(MC_RUN)
 	$(PYTHON) tools/model_mc.py build/model_mc runs/model_mc.md "make model-mc: $(MC_RUN) (the extracted array), then tools/model_mc.py"

@@ -56,6 +56,9 @@ def counter_ic(vdd):
 
 def normal_waves():
     w = update_waves(CODES)
+    # the last code's update ends like every other: PHI falls, and its held level is read in the
+    # hold phase that follows (without this fall the switch stayed closed for that reading)
+    w["phi"].append((update_start(len(CODES)), 0))
     waves = {f"code_in{k}": w[f"d{k}"] for k in range(8)}
     waves.update(sample_in=w["phi"], rst_n=[(10e-9, 1)], test_en=[])
     return waves
