@@ -32,9 +32,9 @@ import threading
 
 import numpy as np
 
-from tdac_bench import (alter_pwl, circuit, corner, CORE, env, PINS, replay, report, ROOT, run,
-                        Session, set_override, set_trim, SpiceError, T_SETTLE, transient,
-                        update_start, update_waves)
+from tdac_bench import (ac_point, alter_pwl, circuit, corner, CORE, env, PINS, replay, report,
+                        ROOT, run, Session, set_override, set_trim, SpiceError, T_SETTLE,
+                        transient, update_start, update_waves)
 from tools import model_fit as mf
 from tools.measure import samples_at
 
@@ -140,15 +140,6 @@ def dc_sweep(s, source, start, stop, step, names, filename):
     data = s.waves(names, filename)
     s.unsave()
     return data
-
-
-def ac_point(s, freq, names):
-    """Complex node voltages at one frequency (the AC sources' magnitudes as set)."""
-    s.save(names)
-    s.cmd(f"ac lin 1 {freq!r} {freq!r}")
-    out = [complex(s.value(f"real({n})"), s.value(f"imag({n})")) for n in names]
-    s.unsave()
-    return out
 
 
 def set_ac(s, ian=0, iah=0, iaa=0):

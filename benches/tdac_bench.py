@@ -232,6 +232,15 @@ def update_waves(codes):
     return waves
 
 
+def ac_point(s, freq, names):
+    """Complex node voltages at one frequency (the AC sources' magnitudes as set)."""
+    s.save(names)
+    s.cmd(f"ac lin 1 {freq!r} {freq!r}")
+    out = [complex(s.value(f"real({n})"), s.value(f"imag({n})")) for n in names]
+    s.unsave()
+    return out
+
+
 def transient(s, tstop, names, filename, tmax=2e-9):
     """One transient from the operating point at t = 0 (gear: no trapezoidal ringing on the
     held node); returns the vectors' columns after time. Only `names` and v(iref) (which the
