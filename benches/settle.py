@@ -5,7 +5,8 @@ Rows: settle (ss_cold) and settle_hot_lowv (ss_cold at 85 C). Prints err_lsb, th
 sample switch's R_on peaks (0.88-0.90 V at ss_cold, benches/sh_ron.sp; design-review R1).
 Also err_lsb_<from>_<to> for each step, trim_code, v_iref, and the DAC node's capacitance at codes
 0, 128 and 255 (cnode0_pf, cnode128_pf, cnode255_pf: the sample switch open, the mux off, from
-1 A of AC into the node at 10 MHz, where the node's admittance is well above the load's 100 uS).
+1 A of AC into the node at 10 MHz, where the node's admittance is well above the load's 100 uS;
+VHOLD held at its level through 1 GOhm, 30000 times C_H's admittance).
 After the tester's replay (benches/tdac_bench.py) five updates run at 5 MHz: codes 0, 255, 0, 228,
 0. For each of updates 1..4 the held level is VHOLD 0.5 ns before PHI falls (the end of the sample
 phase); its final value is VHOLD at the operating point with that code and the switch closed, in the
@@ -19,7 +20,12 @@ from tools.model_fit import capacitance
 R_ON_PEAK_CODE = 228
 CODES = [0, 255, 0, R_ON_PEAK_CODE, 0]
 F_C = 10e6
-PROBE = "Iprobe 0 xcore.iout dc 0 ac 0\n"   # 1 A of AC into the DAC node when switched on
+# 1 A of AC into the DAC node when switched on; VHOLD's level held through 1 GOhm for the probe's
+# operating points only (open in the transient), since with the switch open nothing else defines it
+PROBE = """Iprobe 0 xcore.iout dc 0 ac 0
+Rsoft vhold vsoft 1e15
+Vsoft vsoft 0 0
+"""
 
 
 def code_levels(c, vdd, **pins):
@@ -38,8 +44,12 @@ def main():
             s.cmd("op")
             final[c] = s.value("v(vhold)")
         s.cmd("alter @iprobe[acmag] = 1")
+        s.cmd("alter rsoft = 1e9")
         cnode = {}
         for c in (0, 128, 255):
+            set_override(s, code_levels(c, vdd, phi=1))
+            s.cmd("op")
+            s.alter_dc("vsoft", s.value("v(vhold)"))
             set_override(s, code_levels(c, vdd))
             cnode[c] = capacitance(ac_point(s, F_C, ["v(xcore.iout)"])[0], F_C)
     finally:
