@@ -186,3 +186,77 @@ def test_mean_power_bad_input():
                  (t, i[:4], 1.8, 0, 1e-6), (t, np.array([1e-4, np.nan, 1e-4, 1e-4, 1e-4]), 1.8, 0, 1e-6)):
         with pytest.raises(ValueError):
             m.mean_power_uw(*args)
+
+
+# --- pedestals_mv, pedestal_summary ---
+def held_steps(falls, levels, steps):
+    """VHOLD on a 0.1 ns grid: each level until its fall, then level + step (V) until the next
+    level starts 20 ns later."""
+    t = np.arange(0, falls[-1] + 30e-9, 0.1e-9)
+    v = np.full(t.size, levels[0])
+    for f, lv, st in zip(falls, levels, steps):
+        v[t >= f - 100e-9] = lv
+        v[t >= f + 1e-9] = lv + st
+    return t, v
+
+
+def test_pedestals_known():
+    falls = np.array([150e-9, 310e-9, 470e-9])
+    t, v = held_steps(falls, [0.0, 0.5, 1.0], [-1e-3, 2e-4, 5e-4])
+    pre, p = m.pedestals_mv(t, v, falls, 0.5e-9, 10e-9)
+    assert pre == pytest.approx([0.0, 0.5, 1.0], abs=1e-12)
+    assert p == pytest.approx([-1.0, 0.2, 0.5], abs=1e-9)
+
+
+def test_pedestals_read_after_the_chain():
+    # a glitch inside the first ns after the fall is not read; a late read would see the next level
+    falls = np.array([150e-9, 310e-9])
+    t, v = held_steps(falls, [0.2, 0.4], [-3e-4, -3e-4])
+    v[(t > falls[0]) & (t < falls[0] + 0.8e-9)] += 0.05
+    _, p = m.pedestals_mv(t, v, falls, 0.5e-9, 10e-9)
+    assert p == pytest.approx([-0.3, -0.3], abs=1e-9)
+
+
+def test_pedestals_bad_input():
+    falls = np.array([150e-9, 310e-9])
+    t, v = held_steps(falls, [0.2, 0.4], [1e-4, 1e-4])
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, np.where(t > 200e-9, np.nan, v), falls, 0.5e-9, 10e-9)
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, v[:-1], falls, 0.5e-9, 10e-9)
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, v, falls[::-1], 0.5e-9, 10e-9)
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, v, [150e-9, 155e-9], 0.5e-9, 10e-9)
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, v, falls, 0, 10e-9)
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, v, falls, 0.5e-9, -1e-9)
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, v, [150e-9, t[-1]], 0.5e-9, 10e-9)
+    with pytest.raises(ValueError):
+        m.pedestals_mv(t, v, [], 0.5e-9, 10e-9)
+
+
+@pytest.mark.parametrize("peds, worst, code0, peak", [
+    ([-0.3, 0.1, 0.6], 0.6, -0.3, 1.0),
+    ([-0.6, 0.1, 0.3], 0.6, -0.6, 0.0),
+])
+def test_pedestal_summary_either_order(peds, worst, code0, peak):
+    w, bow, c0, pk = m.pedestal_summary([0.0, 0.5, 1.0], peds)
+    assert w == pytest.approx(worst) and c0 == pytest.approx(code0) and pk == pytest.approx(peak)
+    assert bow == pytest.approx(0.9)
+
+
+def test_pedestal_summary_one_sign():
+    w, bow, c0, pk = m.pedestal_summary([0.0, 0.5, 1.0], [-0.2, -0.5, -0.4])
+    assert (w, c0, pk) == (pytest.approx(0.5), pytest.approx(-0.2), pytest.approx(0.5))
+    assert bow == pytest.approx(0.3)
+
+
+def test_pedestal_summary_bad_input():
+    for lv, p in (([0.0, 0.5], [0.1, 0.2, 0.3]), ([0.5, 0.0, 1.0], [0.1, 0.2, 0.3]),
+                  ([0.0, 0.5, 1.0], [0.1, np.nan, 0.3]), ([0.0], [0.1]), (None, [0.1, 0.2]),
+                  ([0.0, 0.5], "ab")):
+        with pytest.raises(ValueError):
+            m.pedestal_summary(lv, p)

@@ -177,3 +177,30 @@ def unit_margins(vdd, v_src_drain, v_common, v_out, vdsat_src, vdsat_cas):
         raise ValueError(f"not a PMOS stack from VDD down: vdd {vdd}, drain {x}, common {c}, "
                          f"vdsat {ds}, {dc}")
     return vdd - x - ds, x - c - dc, c - out
+
+
+def pedestals_mv(t, v, falls, before, after):
+    """Pedestal (mV) at each of falls: v(fall + after) - v(fall - before), with both read by
+    linear interpolation; (levels in V, pedestals in mV). before and after are positive."""
+    t, v = _waveform(t, v)
+    falls = _array(np.atleast_1d(falls), "falls")
+    before, after = _scalar(before, "before"), _scalar(after, "after")
+    if before <= 0 or after <= 0:
+        raise ValueError(f"before and after must be positive, got {before}, {after}")
+    if np.any(np.diff(falls) <= before + after):
+        raise ValueError("falls must be in time order, each read window apart")
+    pre = samples_at(t, v, falls - before)
+    post = samples_at(t, v, falls + after)
+    return pre, (post - pre) * 1e3
+
+
+def pedestal_summary(levels, peds_mv):
+    """Figures of pedestals (mV) read at held levels (V), the levels in rising order:
+    (worst magnitude, bow = max - min, the first level's signed pedestal, level of the worst)."""
+    levels, p = _array(levels, "levels", 2), _array(peds_mv, "peds_mv", 2)
+    if levels.size != p.size:
+        raise ValueError(f"levels and pedestals differ in length ({levels.size} vs {p.size})")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels are not in rising order")
+    i, worst = worst_magnitude(p)
+    return abs(worst), float(p.max() - p.min()), float(p[0]), float(levels[i])
