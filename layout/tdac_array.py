@@ -1,17 +1,26 @@
-"""tdac_array, drawn: 16 x 16 unit positions in a ring of dummy units (spice/tdac_array.sp).
+"""tdac_array, drawn: 255 unit sources in a ring of dummy units, and eight bit cells below them.
 
     $PYTHON_EXE layout/tdac_array.py [--png doc/tdac_array.png]    writes build/gds/tdac_array.gds
 
-The unit (tdac_unit) is drawn once, tall and narrow: the pfet_01v8 source MS (4/12) at the top
-under the VDD tap strip, the lvt cascode MC (2/1) below it in the same diffusion, and the lvt
-switch pair MO/MD (0.42/0.35 each, sharing the common node c) at the bottom. Rows come in pairs
-about a channel (the lower row turned 180 degrees) that holds IOUT and an n-tap strip alone, so
-each IOUT stub is 0.8-2.2 um long and the unit's width, not its height, sets the length of IOUT
-(its budget: 0.25 pF with the switches' drains). The dump (VSS) and the gate lines (SWk beside
-SWBk) run along each row on metal 2 over the sources, over an li sheet on VDD that keeps them
-off the VBP poly, and are reached by metal-1 stubs that go up from the switches. VBP (metal 1),
-VBC (metal 2) and VDD (metal 1) rails meet collectors at the right; IOUT, the dump and the gate
-lines meet metal-3 trunks at the left. Ports are labelled at the trunks' and collectors' ends.
+The unit (tdac_unit) is the source MS alone, pfet_01v8 4/12 (spice/tdac_array.sp), under the
+VDD tap strip, with its VBP poly contact at the top of the gate and its drain contacted at the
+bottom. Rows come in pairs that share a tap strip (the upper row turned 180 degrees), so the
+drains of two pairs face each other. Each row has one metal-2 drain line a bit (xk) over the
+sources, over an li sheet on VDD that keeps the lines off the VBP poly; a metal-1 stub takes
+each unit's drain up to its bit's line. The lines meet a metal-3 trunk a bit at the left, which
+turns in a channel under the array to its bit cell. VBP (metal 1) and VDD (metal 1) rails meet
+metal-2 collectors at the right.
+
+The bit cells sit side by side under the channel, bit 0 at the left. A cell is the bit's
+cascode MCk, 2^k fingers of lvt 2/1 in rows that share a VBC poly strap and metal-1 rail in
+pairs, and under it the switch pair: MOk (fingers of lvt 0.35 long, drain on the IOUT bus)
+and MDk (drain on the dump, VSS). Every node of the cell is on metal-2 straps: xk and ck over
+each cascode row, ck over the switch pair, ck's straps joined by a short metal-3 line. ck and
+IOUT ride on the DAC node, so they stay inside the cell and on one metal-2 bus along the cells;
+the long runs are on xk. The gate lines SWk and SWBk leave the switches downward on metal 3 to
+the block's lower edge, away from ck and IOUT. n-tap strips between the cascode pairs, under
+the switches and under the array keep every p-diffusion under 15 um from a tap; a p-tap strip
+under the n-well ties the substrate to VSS.
 
 Placement (16 x 16 positions, 255 units and one dummy): the array is four mirrored 8 x 8
 quadrants, so every bit of 4 or more units sits symmetric about both axes through the array
@@ -21,9 +30,9 @@ dealt out in the order of an 8 x 8 ordered-dither (Bayer) matrix, whose index ra
 [2^m, 2^(m+1)) are spread evenly over the quadrant: index 1 to bit 2, 2-3 to bit 3, ..., 32-63
 to bit 7. Index 0 is the central 2 x 2: bit 1 on one diagonal (centroid at the centre), bit 0
 and the spare dummy on the other (bit 0, one unit, is half a pitch off).
-A ring of dummy units surrounds the 16 x 16. A dummy is the unit with every node and gate tied
-to VDD on li: its devices have all terminals on one net, which signoff's lvs drops as shorted
-dummies, and draw no current. So spice/tdac_array.sp needs no dummies.
+A ring of dummy units surrounds the 16 x 16. A dummy is the unit with its drain and gate tied
+to VDD on li: all its terminals are on one net, which signoff's lvs drops as a shorted dummy,
+and it draws no current. So spice/tdac_array.sp needs no dummies.
 """
 import os
 import sys
@@ -32,42 +41,42 @@ import klayout.db as db
 
 CELL = "tdac_array"
 N = 16                       # unit positions a side
-PX, H = 4.9, 16.27           # unit pitch across a row; unit height, switch side to VDD side
-W_LINE = 0.28                # metal-2 lines
+PX, H = 4.9, 13.36           # unit pitch across a row; unit height, drain side to VDD side
+W_LINE = 0.28                # metal-2 drain lines
 
 # GDS layer/datatype of sky130 (libs.tech/klayout/tech/sky130A.lyp)
 L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
          npc=(95, 20), nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44), li=(67, 20),
          mcon=(67, 44), m1=(68, 20), via=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
-         m2lbl=(69, 5), m3lbl=(70, 5), lilbl=(67, 5), bound=(235, 4))
+         m2lbl=(69, 5), m3lbl=(70, 5), bound=(235, 4))
 
-BITS = [f"SW{k}" for k in range(8)] + [f"SWB{k}" for k in range(8)]
-# The channel holds IOUT (nearest the upper row) and an n-tap strip alone: depth of each centre
-# below the upper row's switch side. Its height sets the length of every IOUT stub.
-CHAN = {"IOUT": 0.45, "tap": 1.30}
-HC = 1.8                     # channel height
-# The dump and the gate lines run along each row over the source MS (metal 2 over an li sheet
-# on VDD that covers the VBP poly): y of each centre in the unit's frame, SW0..SW7 then
-# SWB7..SWB0, so that SWk and SWBk lie symmetric about the middle.
-GATE_Y = {n: 4.0 + 0.44 * i for i, n in
-          enumerate(["VSS"] + [f"SW{k}" for k in range(8)] + [f"SWB{k}" for k in range(7, -1, -1)]
-                    + ["guard"])}
-# Dump lines laid only as guards, in the unit's frame: one above the gate lines, so that SWk and
-# SWBk sit symmetric between two VSS lines (their coupling to VBP cancels); one over the switches,
-# between IOUT's channel and the VBC rail.
-GUARD_Y = (GATE_Y.pop("guard"), 1.2)
-# Turned rows swap the places of SWk and SWBk: each bit has half its units in turned rows, so
-# neither line is always the one nearer the VBP rail and poly contacts (extraction: without the
-# swap SWB7 had 1.1 fF more to VBP than SW7).
-GATE_Y_TURNED = {n: GATE_Y[n.replace("SWB", "SW") if "SWB" in n else n.replace("SW", "SWB")]
-                 for n in GATE_Y}
-# Switch-side taps of a unit: x of the metal-1 stub (unit's own frame) for each of its nets.
-TRACK = {"IOUT": 0.385, "SW": 0.965, "SWB": 1.605, "VSS": 2.185}
-# The MSB unit whose source drain (x) and common node (c) carry labels, so that the extracted
-# netlist names them as the schematic does (the benches' bias probes, design review R2 and R3):
-# column 2, row 1 of the array with its ring, and one unit of bit 7 in the schematic.
-PROBE = (2, 1)
-MSB = "xb7/xa/xa/xa/xa/xa/xa/xa"
+# The drain lines over a row, y of each centre in the unit's frame (bit k's line), and the x of
+# each unit's drain stub.
+LINE_Y = {k: 1.0 + 0.44 * k for k in range(8)}
+STUB_X = 2.45
+
+# Bit cells. The cascode rows: fingers a row (one row for bit 0, rows in pairs for the rest).
+CAS_F = {k: min(16, max(1, 2 ** k // 2)) for k in range(8)}
+# Output switch MOk: (finger width, fingers); dump switch MDk: width. All 0.35 long.
+MO = {0: (0.42, 1), 1: (0.42, 1), 2: (0.84, 1), 3: (1.68, 1), 4: (3.36, 1), 5: (3.36, 2),
+      6: (3.36, 4), 7: (3.36, 8)}
+MD = {0: 0.42, 1: 0.42, 2: 0.42, 3: 0.42, 4: 0.42, 5: 0.42, 6: 0.75, 7: 1.5}
+SD = 0.29                    # contacted source/drain strip
+WC, LC, LS = 2.0, 1.0, 0.35  # cascode finger w and l; switch l
+GAP = 1.0                    # between bit cells
+PAIR = 5.85                  # pitch of the cascode pairs (a tap strip between two)
+# Metal-2 straps, y of each centre in a finger row's frame (from its diffusion's edge): xk nearer
+# the VBC rail, ck away from it; in the switch row IOUT low, ck, then the dump.
+CAS_STRAP = {"x": 0.575, "c": 1.425}
+SW_STRAP = {"IOUT": 0.25, "c": 1.05, "VSS": 1.8}
+# Heights in the array's frame: the switch rows' diffusions start at Y_SW; the first cascode
+# pair is centred 6.4 above; the channel's tracks (one a bit's xk) and its tap strip under the
+# array.
+Y_SW = -32.6
+TRACK_Y = {k: -1.6 - 0.6 * k for k in range(8)}
+Y_CHAN_TAP = -0.6
+X_CELLS = -0.5               # left edge of bit 0's cell; the trunks are left of it
+X_TRUNK = {k: -1.2 - 0.8 * k for k in range(8)}
 
 
 def bayer(n):
@@ -111,28 +120,29 @@ class Drawer:
 
 
 def draw_unit(d, dummy):
-    """One unit in its own frame: x 0..PX, switch side at y = 0, VDD tap strip centred on y = H.
+    """One unit in its own frame: x 0..PX, drain side at y = 0, VDD tap strip centred on y = H.
     What the unit shares with its neighbours (tap strip, rails) is symmetric about x = PX / 2,
     so that a turned row lays the same contacts on it."""
     b = d.box
-    # MS, pfet_01v8 4/12: diffusion x 0.65-4.65, gate y 3.45-15.45; poly 0.235 um clear of it
+    # MS, pfet_01v8 4/12: diffusion x 0.65-4.65, gate y 0.54-12.54; poly 0.235 um clear of it
     # for the VBP contact (licon.9 + psdm.5a), and 0.315 um from the next unit's poly.
-    b("diff", 0.65, 2.95, 4.65, 15.79)
-    b("poly", 0.195, 3.45, 4.78, 15.45)
-    for k in range(8):                                   # source contacts, li strip
-        b("licon", 0.75 + 0.5 * k, 15.56, 0.92 + 0.5 * k, 15.73)
-    b("li", 0.67, 15.48, 4.63, 15.81)
+    b("diff", 0.65, 0.2, 4.65, 12.88)
+    b("poly", 0.195, 0.54, 4.78, 12.54)
+    for k in range(8):                                   # source and drain contacts, li strips
+        b("licon", 0.75 + 0.5 * k, 12.65, 0.92 + 0.5 * k, 12.82)
+        b("licon", 0.75 + 0.5 * k, 0.26, 0.92 + 0.5 * k, 0.43)
+    b("li", 0.67, 12.57, 4.63, 12.90)
+    b("li", 0.67, 0.18, 4.63, 0.51)
     for x in (2.5, 4.0):                                 # source to the tap strip
-        b("li", x, 15.48, x + 0.17, H)
-    # li shield on VDD over the gate, under the dump and gate lines: without it a code step
-    # couples the lines' unequal capacitances to VBP (doc/failures.md)
-    b("li", 0.12, 3.2, 4.83, 14.93)
-    b("li", 0.585, 14.93, 4.63, 15.81)
+        b("li", x, 12.57, x + 0.17, H)
+    # li shield on VDD over the gate, under the drain lines: it keeps their steps off VBP
+    b("li", 0.12, 0.70, 4.83, 12.02)
+    b("li", 0.585, 12.02, 4.63, 12.90)
     # VBP: poly contact left of the diffusion at the top of the gate, li, mcon, metal-1 rail
-    b("licon", 0.245, 15.2, 0.415, 15.37)
-    b("npc", 0.145, 15.1, 0.515, 15.47)
-    b("li", 0.245, 15.12, 0.415, 15.45)
-    b("m1", 0, 15.135, PX, 15.435)
+    b("licon", 0.245, 12.29, 0.415, 12.46)
+    b("npc", 0.145, 12.19, 0.515, 12.56)
+    b("li", 0.245, 12.21, 0.415, 12.54)
+    b("m1", 0, 12.225, PX, 12.525)
     # VDD: n-tap strip shared with the neighbouring row, li and metal-1 rail
     b("tap", 0, H - 0.205, PX, H + 0.205)
     b("nsdm", 0, H - 0.33, PX, H + 0.33)
@@ -143,47 +153,74 @@ def draw_unit(d, dummy):
         d.sq("mcon", 0.53 + 0.96 * k, H, 0.17)
     b("m1", 0, H - 0.2, PX, H + 0.2)
     b("psdm", 0, 0, PX, H - 0.33)
-    # node x: MS drain and MC source, 2 wide below y = 2.95; contacted on li
-    b("diff", 0.65, 1.25, 2.65, 2.95)
-    b("licon", 1.2, 2.65, 1.37, 2.82)
-    b("li", 1.2, 2.565, 1.37, 2.905)
-    # MC, pfet_01v8_lvt 2/1: gate y 1.55-2.55, VBC contact right of it; drain = node c
-    b("poly", 0.195, 1.55, 4.78, 2.55)
-    b("licon", 1.2, 1.31, 1.37, 1.48)
-    b("licon", 3.5, 1.965, 3.67, 2.135)
-    b("npc", 3.4, 1.865, 3.77, 2.235)
-    b("li", 3.5, 1.875, 3.67, 2.225)
-    b("m2", 0, 1.9, PX, 2.2)                             # VBC rail, under the gate stubs' metal 1
-    # switches MO (SW, drain IOUT) and MD (SWB, drain VSS), lvt 0.42/0.35, channel along x:
-    # [IOUT 0.5-0.79] [SW gate] [c 1.14-1.43] [SWB gate] [VSS 1.78-2.07], y 0.55-0.97
-    b("diff", 0.5, 0.55, 2.07, 0.97)
-    for x in (0.56, 1.2, 1.84):
-        b("licon", x, 0.675, x + 0.17, 0.845)
-    b("li", 1.2, 0.595, 1.37, 1.56)                      # c: switch pair to MC drain
-    b("li", 0.30, 0.675, 0.81, 0.845)                    # IOUT drain, out to its track
-    b("li", 0.30, 0.05, 0.47, 0.845)
-    b("li", 1.76, 0.675, 2.27, 0.845)                    # VSS drain, out to its track
-    b("li", 2.10, 0.05, 2.27, 0.845)
-    for x in (0.79, 1.43):                               # gates, contacted 0.24 below the strip
-        b("poly", x, 0.06, x + 0.35, 1.10)
-        b("licon", x + 0.09, 0.14, x + 0.26, 0.31)
-        b("li", x + 0.09, 0.05, x + 0.26, 0.39)
-    b("npc", 0.78, 0.04, 1.79, 0.41)
-    b("lvtn", 0, 0, PX, 3.0)
     if dummy:
-        # every node and gate of the dummy to VDD on li (source = drain = gate: dropped by lvs)
-        b("li", 1.2, 0.05, 1.37, 15.81)
-        b("li", 0.30, 0.675, 2.27, 0.925)
-        b("li", 0.88, 0.05, 1.69, 0.39)
-        b("li", 0.245, 15.12, 1.37, 15.81)
-        b("li", 1.2, 1.875, 3.67, 2.225)
+        # drain and gate to VDD on li (source = drain = gate = body: dropped by lvs)
+        b("li", 0.67, 0.18, 4.63, 0.75)
+        b("li", 0.245, 12.21, 1.37, 12.90)
     else:
-        b("mcon", 0.245, 15.2, 0.415, 15.37)
-        b("mcon", 3.5, 1.965, 3.67, 2.135)
-        b("m1", 3.455, 1.86, 3.715, 2.24)
-        d.sq("via", 3.585, 2.05, 0.15)
-        for t in TRACK.values():                         # mcon on each tap, metal-1 stub start
-            b("mcon", t - 0.085, 0.14, t + 0.085, 0.31)
+        b("mcon", 0.245, 12.29, 0.415, 12.46)
+        d.sq("mcon", STUB_X, 0.345, 0.17)                # drain: mcon, start of its stub
+
+
+def contacts(w):
+    """y of each contact's lower edge across a strip of diffusion w wide."""
+    ys = [0.1]
+    while ys[-1] + 0.36 + 0.17 <= w - 0.1 + 1e-9:
+        ys.append(ys[-1] + 0.36)
+    return ys
+
+
+def fingers(d, x0, yb, w, length, nets, via_y, flip=False):
+    """A row of fingers: diffusion w high from x0, its lower edge at yb (its upper edge, the row
+    mirrored, if flip); strips of SD, nets[i] on strip i, between gates `length` long. Each strip
+    is contacted to a metal-1 strip with a via at via_y[net] (row frame); the gates are joined
+    by a poly strap under the diffusion, contacted to li and a metal-1 strap. Returns the strips'
+    (x, net) and the gates' x centres."""
+    def b(layer, x1, v1, x2, v2):
+        d.box(layer, x1, yb - v1 if flip else yb + v1, x2, yb - v2 if flip else yb + v2)
+    pitch = SD + length
+    x1 = x0 + (len(nets) - 1) * pitch + SD
+    b("diff", x0, 0, x1, w)
+    cts = contacts(w)
+    strips = []
+    for i, net in enumerate(nets):
+        xc = x0 + i * pitch + SD / 2
+        for v in cts:
+            b("licon", xc - 0.085, v, xc + 0.085, v + 0.17)
+            b("mcon", xc - 0.085, v, xc + 0.085, v + 0.17)
+        b("li", xc - 0.085, cts[0] - 0.08, xc + 0.085, max(cts[-1] + 0.25, cts[0] + 0.42))
+        vv = via_y[net]
+        b("m1", xc - 0.13, 0.04, xc + 0.13, max(w - 0.04, vv + 0.16))
+        b("via", xc - 0.075, vv - 0.075, xc + 0.075, vv + 0.075)
+        strips.append((xc, net))
+    gates = [x0 + SD + i * pitch + length / 2 for i in range(len(nets) - 1)]
+    for xg in gates:
+        b("poly", xg - length / 2, -0.525, xg + length / 2, w + 0.13)
+        b("licon", xg - 0.085, -0.41, xg + 0.085, -0.24)
+        b("mcon", xg - 0.085, -0.41, xg + 0.085, -0.24)
+    b("poly", gates[0] - length / 2, -0.525, gates[-1] + length / 2, -0.125)
+    b("npc", gates[0] - 0.185, -0.51, gates[-1] + 0.185, -0.14)
+    b("li", gates[0] - 0.165, -0.43, gates[-1] + 0.165, -0.22)
+    b("m1", gates[0] - 0.145, -0.49, gates[-1] + 0.145, -0.16)
+    return strips, gates
+
+
+def ntap(d, y, xa, xb, x_vdd):
+    """An n-tap strip from xa to xb at y, on li and a metal-1 rail out to the VDD collector."""
+    b = d.box
+    b("tap", xa, y - 0.205, xb, y + 0.205)
+    b("nsdm", xa - 0.125, y - 0.33, xb + 0.125, y + 0.33)
+    b("li", xa, y - 0.165, xb, y + 0.165)
+    for k in range(int((xb - xa - 0.4) / 0.48) + 1):
+        d.sq("licon", xa + 0.285 + 0.48 * k, y, 0.17)
+    for k in range(int((xb - xa - 0.4) / 0.96) + 1):
+        d.sq("mcon", xa + 0.285 + 0.96 * k, y, 0.17)
+    b("m1", xa, y - 0.15, x_vdd + 0.25, y + 0.15)
+    d.sq("via", x_vdd, y, 0.15)
+
+
+def via2(d, x, y):
+    d.sq("via2", x, y, 0.2)
 
 
 def build():
@@ -200,20 +237,33 @@ def build():
     place = placement()
     n = N + 2                                   # rows and columns with the ring
     width = n * PX
+    top_y = n * H
 
-    # Rows bottom to top: 0 (ring), pairs (1, 2) ... (15, 16) about channels 0..7, 17 (ring).
-    # Odd rows are turned 180 degrees (VDD side down, switch side up), even rows upright.
-    y, rows, chan_top = 0.0, [], []
+    # --- Bit cells: x extents (bit 0 at the left), cascode rows a bit ---
+    cells, x = {}, X_CELLS
+    for k in range(8):
+        f = CAS_F[k]
+        rows = 2 ** k // f
+        w_cas = f * (SD + LC) + SD
+        w_mo = MO[k][1] * (SD + LS) + SD
+        w_sw = w_mo + 0.4 + (2 * SD + LS)
+        cw = max(w_cas, w_sw)
+        cells[k] = dict(x0=x, x1=x + cw, f=f, rows=rows, w_cas=w_cas, w_mo=w_mo)
+        x += cw + GAP
+    x_cells_end = x - GAP
+    xr = max(width, x_cells_end)
+    x_vss = xr + 0.6                            # metal 3, the dump down to the substrate tie
+    coll = {"VBC": xr + 1.4, "VBP": xr + 2.2, "VDD": xr + 3.0}
+    y_pin = Y_SW - 3.6
+    y_ntap_low, y_ptap = Y_SW - 1.4, Y_SW - 2.8
+    x_left = X_TRUNK[7] - 0.5
+
+    # --- The source array ---
+    # Rows bottom to top: 0 (ring) .. 17 (ring); even rows upright (drain side down), odd rows
+    # turned 180 degrees, so rows 2i and 2i + 1 share a tap strip and drains face drains.
+    lines = {}                                  # (row, bit) -> [(x, y)] of the stubs' vias
     for r in range(n):
-        rows.append((y, r % 2 == 1))
-        y += H
-        if r % 2 == 1 and r < n - 1:
-            y += HC
-            chan_top.append(y)
-    top_y = y
-
-    taps = {}                    # ("chan", channel, net) or ("row", row, net) -> [(x, y)]
-    for r, (y0, turned) in enumerate(rows):
+        y0, turned = r * H, r % 2 == 1
         for c in range(n):
             bit = place[c - 1, r - 1] if 1 <= r <= N and 1 <= c <= N else None
             x0 = c * PX
@@ -222,109 +272,133 @@ def build():
             top.insert(db.DCellInstArray(unit[bit is None].cell_index(), t))
             if bit is None:
                 continue
-            if (c, r) == PROBE:          # one MSB unit's inner nodes, named as in the schematic
-                for node, (u, v) in (("x", (1.285, 2.735)), ("c", (1.285, 1.2))):
-                    p = t.trans(db.DPoint(u, v))
-                    d.text("lilbl", f"{MSB}/{node}", p.x, p.y)
-            ch = (r - 1) // 2
-            for net, tx in TRACK.items():
-                name = {"SW": f"SW{bit}", "SWB": f"SWB{bit}"}.get(net, net)
-                x = x0 + PX - tx if turned else x0 + tx
-                if name in CHAN:         # IOUT: a stub into the channel
-                    yl = chan_top[ch] - CHAN[name]
-                    if turned:
-                        b("m1", x - 0.13, y0 + H - 0.37, x + 0.13, yl + 0.16)
-                    else:
-                        b("m1", x - 0.13, yl - 0.16, x + 0.13, y0 + 0.37)
-                    key = ("chan", ch, name)
-                else:                    # the dump or a gate: a stub up to its line over MS
-                    if turned:
-                        yl = y0 + H - GATE_Y_TURNED[name]
-                        b("m1", x - 0.13, yl - 0.16, x + 0.13, y0 + H - 0.08)
-                    else:
-                        yl = y0 + GATE_Y[name]
-                        b("m1", x - 0.13, y0 + 0.08, x + 0.13, yl + 0.16)
-                    key = ("row", r, name)
-                d.sq("via", x, yl, 0.15)
-                taps.setdefault(key, []).append((x, yl))
-
-    for r, (y0, turned) in enumerate(rows):     # the guards, as long as the row's lines
-        xs = [x for key, pts in taps.items() if key[0] == "row" and key[1] == r for x, _ in pts]
-        for i, gy in enumerate(GUARD_Y):
-            if xs:
-                taps[f"guard{i}", r, "VSS"] = [(max(xs), y0 + H - gy if turned else y0 + gy)]
-
-    # Left: a metal-3 trunk a net, IOUT nearest the array and 2 um from the rest (its
-    # capacitance); the metal-2 lines run out to them.
-    trunk = {name: -3.2 - 0.8 * i for i, name in enumerate(BITS + ["VSS"])}
-    trunk["IOUT"] = -1.2
-    y_pin = -3.0
-    for name, xt in trunk.items():
-        ys = []
-        for key, pts in taps.items():
-            if key[2] != name:
-                continue
-            yl = pts[0][1]
-            b("m2", xt - 0.185, yl - W_LINE / 2, max(x for x, _ in pts) + 0.2, yl + W_LINE / 2)
-            d.sq("via2", xt, yl, 0.2)
-            ys.append(yl)
-        if name == "IOUT":       # IOUT's pin at its lowest line: no trunk below it
-            b("m3", xt - 0.2, min(ys) - 0.3, xt + 0.2, max(ys) + 0.3)
-            d.text("m3lbl", name, xt, min(ys))
-        else:
-            b("m3", xt - 0.2, y_pin - 0.3, xt + 0.2, max(ys) + 0.3)
-            d.text("m3lbl", name, xt, y_pin)
-
-    # Right: metal-2 collectors of VBC, VBP and VDD; each row's rails run out to them (VBC's on
-    # metal 2, VBP's and VDD's on metal 1).
-    coll = {"VBC": width + 1.0, "VBP": width + 1.8, "VDD": width + 2.6}
-    for r, (y0, turned) in enumerate(rows):
-        for name, (ya, yb) in (("VBC", (1.9, 2.2)), ("VBP", (15.135, 15.435)),
-                               ("VDD", (H - 0.2, H + 0.2))):
-            y1, y2 = (y0 + H - yb, y0 + H - ya) if turned else (y0 + ya, y0 + yb)
-            xc = coll[name]
-            if name == "VBC":
-                b("m2", width, y1, xc, y2)
+            xs = x0 + PX - STUB_X if turned else x0 + STUB_X
+            if turned:
+                yl = y0 + H - LINE_Y[bit]
+                b("m1", xs - 0.13, yl - 0.16, xs + 0.13, y0 + H - 0.2)
             else:
-                b("m1", width, y1, xc + 0.25, y2)
-                d.sq("via", xc, (y1 + y2) / 2, 0.15)
-    for name, xc in coll.items():
-        b("m2", xc - 0.15, y_pin - 0.3, xc + 0.15, top_y + 0.6)
-        d.text("m2lbl", name, xc, y_pin)
+                yl = y0 + LINE_Y[bit]
+                b("m1", xs - 0.13, y0 + 0.2, xs + 0.13, yl + 0.16)
+            d.sq("via", xs, yl, 0.15)
+            lines.setdefault((r, bit), []).append((xs, yl))
 
-    # More n-taps, so that no p-diffusion is 15 um or more from one (LU.3): a strip in each
-    # channel below the IOUT line, and one outside each ring row; li, then metal 1 at the right.
-    ntaps = [yt - CHAN["tap"] for yt in chan_top] + [-0.405, top_y + 0.405]
-    for yt in ntaps:
-        b("tap", 0, yt - 0.205, width, yt + 0.205)
-        b("li", 0, yt - 0.165, width + 0.17, yt + 0.165)
-        for k in range(int(width / 0.96)):
-            d.sq("licon", 0.53 + 0.96 * k, yt, 0.17)
-        d.sq("mcon", width + 0.085, yt, 0.17)
-        b("m1", width - 0.05, yt - 0.15, coll["VDD"] + 0.25, yt + 0.15)
-        d.sq("via", coll["VDD"], yt, 0.15)
-    b("nsdm", 0 - 0.125, -0.735, width + 0.125, 0)
-    b("nsdm", 0 - 0.125, top_y, width + 0.125, top_y + 0.735)
-    for yt in ntaps[:-2]:                       # to the lower row's psdm, which it abuts
-        b("nsdm", -0.125, yt - (HC - CHAN["tap"]), width + 0.125, yt + 0.33)
+    # Each row's drain lines run left to their bit's metal-3 trunk; the trunk runs down to its
+    # track in the channel under the array, which runs right to the bit cell.
+    top_line = {}
+    for (r, bit), pts in lines.items():
+        yl, xt = pts[0][1], X_TRUNK[bit]
+        b("m2", xt - 0.185, yl - W_LINE / 2, max(x for x, _ in pts) + 0.2, yl + W_LINE / 2)
+        via2(d, xt, yl)
+        top_line[bit] = max(top_line.get(bit, yl), yl)
+    for k in range(8):
+        xt, yt, xd = X_TRUNK[k], TRACK_Y[k], cells[k]["x1"] - 0.35
+        b("m3", xt - 0.2, yt - 0.3, xt + 0.2, top_line[k] + 0.3)
+        via2(d, xt, yt)
+        b("m2", xt - 0.185, yt - W_LINE / 2, xd + 0.2, yt + W_LINE / 2)
+        via2(d, xd, yt)
+        d.text("m2lbl", f"x{k}", (xt + xd) / 2, yt)
 
-    # Substrate tie: a p-tap strip below the n-well, to the VSS trunk.
-    yt = -1.605
-    b("tap", 0, yt - 0.205, width, yt + 0.205)
-    b("psdm", -0.125, yt - 0.33, width + 0.125, yt + 0.33)
-    b("li", 0, yt - 0.165, width, yt + 0.165)
-    for k in range(int(width / 0.48)):
-        d.sq("licon", 0.29 + 0.48 * k, yt, 0.17)
-    for k in range(int(width / 0.96)):
-        d.sq("mcon", 0.53 + 0.96 * k, yt, 0.17)
-    xv = trunk["VSS"]
-    b("m1", xv - 0.2, yt - 0.2, width, yt + 0.2)
-    d.sq("via", xv, yt, 0.15)
-    b("m2", xv - 0.2, yt - 0.2, xv + 0.2, yt + 0.2)
-    d.sq("via2", xv, yt, 0.2)
+    # VBP and VDD rails of every row out to their collectors on the right.
+    for r in range(n):
+        y0, turned = r * H, r % 2 == 1
+        for name, (ya, yb) in (("VBP", (12.225, 12.525)), ("VDD", (H - 0.2, H + 0.2))):
+            y1, y2 = (y0 + H - yb, y0 + H - ya) if turned else (y0 + ya, y0 + yb)
+            b("m1", width, y1, coll[name] + 0.25, y2)
+            d.sq("via", coll[name], (y1 + y2) / 2, 0.15)
+    ntap(d, Y_CHAN_TAP, 0, width, coll["VDD"])
+    b("m2", coll["VBP"] - 0.15, 0, coll["VBP"] + 0.15, top_y)
+    d.text("m2lbl", "VBP", coll["VBP"], 0.2)
 
-    b("nwell", -0.5, -0.9, width + 0.5, top_y + 0.9)
-    b("bound", trunk["VSS"] - 0.5, y_pin - 0.5, coll["VDD"] + 0.5, top_y + 1.0)
+    # --- Bit cells ---
+    # Switch row: MOk (IOUT strips at both ends, ck between) then MDk, diffusions from Y_SW.
+    y_pair0 = Y_SW + 6.4
+    levels = max(-(-cells[k]["rows"] // 2) for k in range(8))
+    for k in range(8):
+        cl = cells[k]
+        x0, x1 = cl["x0"], cl["x1"]
+        w_mo, nf = MO[k]
+        nets = ["IOUT" if i % 2 == 0 else "c" for i in range(nf + 1)]
+        s_mo, g_mo = fingers(d, x0, Y_SW, w_mo, LS, nets, SW_STRAP)
+        xm = x0 + cl["w_mo"] + 0.4
+        s_md, g_md = fingers(d, xm, Y_SW, MD[k], LS, ["c", "VSS"], SW_STRAP)
+        top_sw = Y_SW + max(w_mo, MD[k])
+        b("psdm", x0 - 0.125, Y_SW - 0.125, xm + 2 * SD + LS + 0.125, top_sw + 0.125)
+        yc = Y_SW + SW_STRAP["c"]
+        b("m2", x0, yc - 0.16, x1, yc + 0.16)            # ck over the switch pair
+        d.text("m2lbl", f"c{k}", x0 + 0.35, yc)
+        # gates: metal 1, via, metal 2, via2 and a metal-3 line down to the lower edge
+        for name, xg in ((f"SW{k}", g_mo[0]), (f"SWB{k}", g_md[0])):
+            yg = Y_SW - 0.325
+            d.sq("via", xg, yg, 0.15)
+            d.sq("m2", xg, yg, 0.38)
+            via2(d, xg, yg)
+            b("m3", xg - 0.2, y_pin - 0.3, xg + 0.2, yg + 0.165)
+            d.text("m3lbl", name, xg, y_pin)
+        # Cascode rows: row 2j above the VBC strap of pair j, row 2j + 1 turned below it.
+        ys = {"x": [], "c": [yc]}
+        for row in range(cl["rows"]):
+            yp = y_pair0 + PAIR * (row // 2)
+            flip = row % 2 == 1
+            yb = yp - 0.325 if flip else yp + 0.325
+            nets = ["x" if i % 2 == 0 else "c" for i in range(cl["f"] + 1)]
+            fingers(d, x0, yb, WC, LC, nets, CAS_STRAP, flip)
+            for net, v in CAS_STRAP.items():
+                y = yb - v if flip else yb + v
+                b("m2", x0, y - 0.16, x1, y + 0.16)
+                ys[net].append(y)
+            b("psdm", x0 - 0.125, yp - 2.45, x0 + cl["w_cas"] + 0.125, yp + 2.45)
+        xc, xx = x0 + 0.35, x1 - 0.35                    # ck's and xk's metal-3 lines
+        for y in ys["c"]:
+            via2(d, xc, y)
+        b("m3", xc - 0.2, min(ys["c"]) - 0.165, xc + 0.2, max(ys["c"]) + 0.165)
+        for y in ys["x"]:
+            via2(d, xx, y)
+        b("m3", xx - 0.2, min(ys["x"]) - 0.165, xx + 0.2, TRACK_Y[k] + 0.3)
+        y_top = y_pair0 + PAIR * ((cl["rows"] - 1) // 2) + 2.6
+        b("lvtn", x0 - 0.3, Y_SW - 0.7, x1 + 0.3, y_top)
+
+    # VBC: a metal-1 rail along each pair's strap, out to its collector.
+    for j in range(levels):
+        yp = y_pair0 + PAIR * j
+        xa = min(cells[k]["x0"] for k in range(8) if cells[k]["rows"] > 2 * j)
+        b("m1", xa, yp - 0.165, coll["VBC"] + 0.25, yp + 0.165)
+        d.sq("via", coll["VBC"], yp, 0.15)
+        if j < levels - 1:                              # n-taps between pairs
+            ntap(d, yp + PAIR / 2, X_CELLS, x_cells_end, coll["VDD"])
+    b("m2", coll["VBC"] - 0.15, y_pair0 - 0.3, coll["VBC"] + 0.15,
+      y_pair0 + PAIR * (levels - 1) + 0.3)
+    d.text("m2lbl", "VBC", coll["VBC"], y_pair0)
+
+    # IOUT: one metal-2 bus along the switch rows, out to the left edge.
+    yi = Y_SW + SW_STRAP["IOUT"]
+    x_io = max(cells[k]["x0"] + cells[k]["w_mo"] for k in range(8))
+    b("m2", x_left, yi - 0.16, x_io + 0.1, yi + 0.16)
+    d.text("m2lbl", "IOUT", x_left + 0.2, yi)
+    # The dump: a metal-2 bus along the switch rows, metal 3 down to the substrate tie.
+    yv = Y_SW + SW_STRAP["VSS"]
+    b("m2", cells[0]["x0"], yv - 0.16, x_vss + 0.2, yv + 0.16)
+    via2(d, x_vss, yv)
+    b("m3", x_vss - 0.2, y_pin - 0.3, x_vss + 0.2, yv + 0.165)
+    d.text("m3lbl", "VSS", x_vss, y_pin)
+
+    # n-tap under the switch rows; substrate tie, a p-tap strip under the n-well.
+    ntap(d, y_ntap_low, X_CELLS, x_cells_end, coll["VDD"])
+    b("m2", coll["VDD"] - 0.15, y_ntap_low - 0.3, coll["VDD"] + 0.15, top_y)
+    d.text("m2lbl", "VDD", coll["VDD"], y_ntap_low)
+    b("tap", X_CELLS, y_ptap - 0.205, x_cells_end, y_ptap + 0.205)
+    b("psdm", X_CELLS - 0.125, y_ptap - 0.33, x_cells_end + 0.125, y_ptap + 0.33)
+    b("li", X_CELLS, y_ptap - 0.165, x_cells_end, y_ptap + 0.165)
+    for k in range(int((x_cells_end - X_CELLS - 0.4) / 0.48) + 1):
+        d.sq("licon", X_CELLS + 0.285 + 0.48 * k, y_ptap, 0.17)
+    for k in range(int((x_cells_end - X_CELLS - 0.4) / 0.96) + 1):
+        d.sq("mcon", X_CELLS + 0.285 + 0.96 * k, y_ptap, 0.17)
+    b("m1", X_CELLS, y_ptap - 0.15, x_vss + 0.25, y_ptap + 0.15)
+    d.sq("via", x_vss, y_ptap, 0.15)
+    d.sq("m2", x_vss, y_ptap, 0.38)
+    via2(d, x_vss, y_ptap)
+
+    b("nwell", X_CELLS - 0.5, y_ntap_low - 0.6, xr + 0.5, top_y + 0.5)
+    b("bound", x_left, y_pin - 0.3, coll["VDD"] + 0.5, top_y + 0.6)
     return ly, top
 
 
