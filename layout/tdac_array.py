@@ -65,10 +65,11 @@ SD = 0.29                    # contacted source/drain strip
 WC, LC, LS = 2.0, 1.0, 0.35  # cascode finger w and l; switch l
 GAP = 1.0                    # between bit cells
 PAIR = 5.85                  # pitch of the cascode pairs (a tap strip between two)
-# Metal-2 straps, y of each centre in a finger row's frame (from its diffusion's edge): xk nearer
-# the VBC rail, ck away from it; in the switch row IOUT low, ck, then the dump.
-CAS_STRAP = {"x": 0.575, "c": 1.425}
-SW_STRAP = {"IOUT": 0.25, "c": 1.05, "VSS": 1.8}
+# Metal-2 straps, y of each centre in a finger row's frame (from its diffusion's edge): in a
+# cascode row xk nearer the VBC rail and ck away from it, the two ~1 um apart (their coupling
+# is on ck); in the switch row IOUT low, ck, then the dump.
+CAS_STRAP = {"x": 0.35, "c": 1.65}
+SW_STRAP = {"IOUT": 0.25, "c": 1.05, "VSS": 2.2}
 # Heights in the array's frame: the switch rows' diffusions start at Y_SW; the first cascode
 # pair is centred 6.4 above; the channel's tracks (one a bit's xk) and its tap strip under the
 # array.
@@ -173,7 +174,9 @@ def contacts(w):
 def fingers(d, x0, yb, w, length, nets, via_y, flip=False):
     """A row of fingers: diffusion w high from x0, its lower edge at yb (its upper edge, the row
     mirrored, if flip); strips of SD, nets[i] on strip i, between gates `length` long. Each strip
-    is contacted to a metal-1 strip with a via at via_y[net] (row frame); the gates are joined
+    is contacted on li, and to metal 1 only at its via (at via_y[net], row frame): a full-length
+    metal-1 strip beside each gate would couple every ck strip to its xk and IOUT neighbours
+    (the currents are a few uA at most, so one mcon a strip is enough); the gates are joined
     by a poly strap under the diffusion, contacted to li and a metal-1 strap. Returns the strips'
     (x, net) and the gates' x centres."""
     def b(layer, x1, v1, x2, v2):
@@ -187,10 +190,11 @@ def fingers(d, x0, yb, w, length, nets, via_y, flip=False):
         xc = x0 + i * pitch + SD / 2
         for v in cts:
             b("licon", xc - 0.085, v, xc + 0.085, v + 0.17)
-            b("mcon", xc - 0.085, v, xc + 0.085, v + 0.17)
         b("li", xc - 0.085, cts[0] - 0.08, xc + 0.085, max(cts[-1] + 0.25, cts[0] + 0.42))
         vv = via_y[net]
-        b("m1", xc - 0.13, 0.04, xc + 0.13, max(w - 0.04, vv + 0.16))
+        vm = min(cts, key=lambda v: abs(v + 0.085 - vv))
+        b("mcon", xc - 0.085, vm, xc + 0.085, vm + 0.17)
+        b("m1", xc - 0.13, min(vm - 0.06, vv - 0.16), xc + 0.13, max(vm + 0.23, vv + 0.16))
         b("via", xc - 0.075, vv - 0.075, xc + 0.075, vv + 0.075)
         strips.append((xc, net))
     gates = [x0 + SD + i * pitch + length / 2 for i in range(len(nets) - 1)]
@@ -324,7 +328,7 @@ def build():
         top_sw = Y_SW + max(w_mo, MD[k])
         b("psdm", x0 - 0.125, Y_SW - 0.125, xm + 2 * SD + LS + 0.125, top_sw + 0.125)
         yc = Y_SW + SW_STRAP["c"]
-        b("m2", x0, yc - 0.16, x1, yc + 0.16)            # ck over the switch pair
+        b("m2", x0, yc - 0.16, xm + 0.4, yc + 0.16)      # ck over the switch pair
         d.text("m2lbl", f"c{k}", x0 + 0.35, yc)
         # gates: metal 1, via, metal 2, via2 and a metal-3 line down to the lower edge
         for name, xg in ((f"SW{k}", g_mo[0]), (f"SWB{k}", g_md[0])):
