@@ -6,7 +6,7 @@
 * Ports: VDD VSS IN (DAC node, 0..1.05 V) PHI (from a logic cell) OUT (VHOLD, to comparator gate).
 * Budgets: R_on <= 5 kOhm at 0..1.05 V, ss_cold (benches/sh_ron.sp); leakage into OUT <= 1 nA
 * with 1 V across, ff_hot (benches/sh_leak.sp); pedestal <= 0.5 mV at 0..1 V on the DAC node,
-* every corner (benches/sh_pedestal.py). C_H 0.37 pF nominal, below the first plan's 0.45-0.6 pF
+* every corner (benches/sh_pedestal.py). C_H 0.32 pF nominal, below the first plan's 0.45-0.6 pF
 * window: see XCH.
 * Diffusions: 0.29 um strips; the two fingers of each main device share OUT in the middle,
 * so each finger carries half of that strip.
@@ -40,21 +40,21 @@ XMP2 M PHIB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=0.58 pd=8.
 * Dummies: one finger each of the main device (half size), source and drain on OUT, gates in
 * antiphase and late; they take back the half of the channel charge that the switch leaves on OUT.
 * The pfet dummy is 3.9 um, not 4: OUT carries more than C_H (the dummies' own junctions, the
-* comparator's gate), so a little less than half comes back; 4 um left -0.43 mV at 1 V at ff_hot,
-* 3.9 um -0.08 mV (3.8 um: +0.39 mV at tt).
+* comparator's gate), so a little less than half comes back (with 13.5 um MiMs, 4 um left
+* -0.43 mV at 1 V at ff_hot, 3.9 um -0.08 mV, 3.8 um +0.39 mV at tt).
 XDN OUT DB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP OUT DN OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.35 ad=1.131 as=1.131 pd=8.38 ps=8.38
 
-* C_H: MiM 13.5 x 13.5 um, 0.37 pF; 0.36 pF on OUT in all at ff_hot (sh_leak's cout_pf).
+* C_H: MiM 12.5 x 12.5 um, 0.32 pF; 0.31 pF on OUT in all at ff_hot (sh_leak's cout_pf).
 * Settling sets the top: the sample phase recovers with tau ~ R_L (C_node + C_M + C_H), and at
-* ss, 85 C, 1.62 V the residue is 0.33 LSB with 13.5 um, 0.69 with 15 um, 0.15 with 12 um
-* (settle, schematic array); the pedestal the bottom (0.43 mV at ff_hot with 13.5 um and 4 um
-* dummies, 0.72 with 12 um: the 1 kOhm hides the node for less time). Droop (0.11 nA: 0.02 LSB
-* over 200 ns at cap low), the latch's kick and kT/C (106 uV rms) lie below.
-XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+* ss, 85 C, 1.62 V the residue is 0.28 LSB with 12.5 um, 0.45 with 13.5 um (settle, drawn
+* array); the pedestal the bottom (0.72 mV at 1 V at ff_hot with 12 um and 4 um dummies: the
+* 1 kOhm hides the node for less time). Droop (0.11 nA: 0.03 LSB over 200 ns at cap low), the
+* latch's kick and kT/C (114 uV rms) lie below.
+XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 * C_M: the same MiM as C_H, so the channel charge splits in half at any edge speed. XRI: 1 kOhm
 * (res_high_po, 278 Ohm of ends + 230 Ohm/um) hides the DAC node (0.1-1 pF) from M for the
-* ~0.1 ns the gate takes to open (tau 0.37 ns); more would take R_on past 5 kOhm.
+* ~0.1 ns the gate takes to open (tau 0.32 ns); more would take R_on past 5 kOhm.
 XRI IN M VSS sky130_fd_pr__res_high_po_1p41 l=3.13
-XCM M VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+XCM M VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 .ends tdac_sh
