@@ -328,3 +328,68 @@ said), its cause, and the fix. Newest last.
     against their own operating points within 0.8 uV). Through tdac_drv (array_sweep) the
     drivers' flips inside a 1 us step cost ~14 Newton iterations a timestep; a 10 ns code step
     in real time, read just before the next one, brings it to ~14,000 iterations (~2 min a run).
+
+## The held level's margin (design-review findings I, O, R, T)
+
+42. **The DAC node carried every on unit (finding I).** settle_hot_lowv read 0.816 LSB at ss,
+    85 C, 1.62 V on the drawn array after five attempts at the edges (runs/settle.md). Cause: each
+    unit had its own cascode and switch pair, so every on unit put its common node, cascode drain
+    and switch channel on IOUT (~4 fF each): 0.88-1.06 pF at code 255 against 0.16 pF at code 0,
+    and the sample phase shared ~86 LSB between C_H and the node and recovered with tau 19-25 ns.
+    Fix: the 255 unit sources stay separate instances, common-centroid, their drains on a line a
+    bit; each bit has one cascode (2^k fingers of the replica's lvt 2/1) and one switch pair
+    sized for its current (spice/tdac_array.sp). A weak dump switch (1/36 of 0.42 um a unit
+    source) holds the common node dumped within 0.01-0.1 V of where the output switch holds it on
+    at full scale, so a full-scale step barely moves it and the bias lines' tail stays small.
+    C_node at code 255 fell to 0.31-0.55 pF on the schematic; with the first S/H, settle at the
+    hot crossing read 0.095 LSB (schematic) and 0.150 LSB (drawn array). Variants in
+    runs/settle.md: 8/1 cascode fingers moved ~30 mV of headroom from the sources to the
+    cascodes; half the output switch's width left 0.077 V of cascode margin at the hot crossing
+    against 0.086; a dump switch as strong as a quarter of the output switch left the tail at
+    0.39-0.44 LSB at ff, 85 C, 1.62 V.
+43. **Metal beside the fingers loaded the common node.** On the first drawing of item 42 every
+    source and drain strip of the bit cells had a full-length metal-1 strip and the cascode's x
+    and c straps ran 0.53 um apart: the extraction gave c7 69 fF of wiring (34 fF to x7, 20 fF
+    to VBC) and IOUT 23 fF. Fix: metal 1 only at each strip's via, the straps ~1 um apart, the
+    switch rows' c strap over the switches alone: c7 44 fF, IOUT 15 fF (the old drawing: IOUT
+    167 fF); settle at the hot crossing 0.163 -> 0.150 LSB (runs/layout.md).
+44. **The whole bench read its last code with the switch closed.** The first run on the new
+    array read 0.65 LSB (tt) and 1.01 LSB (ff_hot) off the line, against 0.177 and 0.357 before.
+    Cause, in part: the bench's waveforms give PHI a fall at the start of each code's update, and
+    the last code is read in the update after it, which had none: the switch stayed closed and
+    that reading was the node itself, 3 mV above the other code-0 readings once the pedestal at
+    0 V had grown (item 45). Fix: PHI falls at the start of that update too (benches/whole.py).
+45. **The pedestal moved with the DAC node (finding T).** The half-size dummies cancel the even
+    charge split that the old deck's 1 kOhm source gave. Behind 10 kOhm the node (0.05 pF at code
+    0 on the new array, up to 1 pF) sits beside C_H while the gate turns off, and the split
+    follows their ratio: 0.62-0.86 mV on the core with the old array (sh_pedestal, now the core
+    itself), 2.0 mV (tt) and 3.6 mV (ff_hot) with the S/H alone behind a 0.1 pF node (a scratch
+    deck, not committed), and the whole bench's code 0 3 mV low on the new array. Tried: dummies
+    3/4 of the device (+4.5 mV), a capacitor straight on IN (moves with the node: 0.68 mV), 4 x
+    faster gate drivers (1.6 mV). Fix: the gate opens between C_H and an equal MiM C_M fed from
+    IN through 1 kOhm, which hides the node for the ~0.1 ns the gate takes to open, so the split
+    is even whatever the node is; the pfet dummy 3.9 um for the extra capacitance on OUT
+    (runs/pedestal.md).
+46. **C_M cost settling.** C_M rides on the node through 1 kOhm, so the sample phase recovers
+    with tau ~ R_L (C_node + C_M + C_H): with C_H = C_M = 15 x 15 um settle at the hot crossing
+    read 0.69 LSB (schematic array), 13.5 um 0.33 (schematic) and 0.45 (drawn), 12.5 um 0.28
+    (drawn). Smaller MiMs shorten the time that the 1 kOhm hides the node: 12 um with 4 um
+    dummies left -0.72 mV at 1 V at ff_hot. Kept: 12.5 um (0.32 pF) with the 3.9 um pfet dummy,
+    0.08-0.21 mV at the three corners (runs/pedestal.md, last section).
+47. **The code-0 held level (finding O), taken apart.** On the old S/H at tt: the pedestal at 0 V
+    -0.44 to -0.66 mV (-0.80 to -0.86 at ff_hot); the comparator pair's gate +0.02 to +0.09 mV in
+    the hold phase (its drain and source settle after VHOLD falls and reach the gate through Cgd
+    and Cgs; without that gate the hold moves 0.004 mV); the drivers' edges and the node's step
+    through the open gate under 0.004 mV; PHI's coupling a -9 to -13 mV spike that the dummies
+    take back within 1 ns. Together -0.36 to -0.58 mV against whole's -0.33 to -0.41 mV. With
+    item 45 the pedestal at 0 V is under 0.04 mV (ped_code0_mv at each corner).
+48. **The C_node probe's operating point failed.** settle's new AC probe of the DAC node failed
+    with "source stepping failed" at code 255 with the switch open on the S/H of item 45. Cause:
+    with the switch open only leakage defines VHOLD (design-review finding E's kind of node).
+    Fix: VHOLD is held at its own level through 1 GOhm for the probe's operating points only
+    (30,000 times C_H's admittance at 10 MHz; open in the transient).
+49. **`make` stopped on a fresh clone (finding R).** The main target built the logic but not the
+    array's layout, which every bench that lists the array needs since it got its layout key; CI
+    runs only `make test`, whose signoff step did build it. Fix: every target that simulates
+    depends on the logic and on every layout/<block>.py's GDS (a pattern rule), and
+    tests/test_make.py dry-runs each target from a copy of the tracked files alone.
