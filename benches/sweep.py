@@ -34,7 +34,8 @@ import numpy as np
 
 import tdac_bench
 from tdac_bench import (argv_includes, env, array_is_drawn, COMPARATOR_AND_PAD, CORE, corner,
-                        MSB_C, MSB_CAS, MSB_SRC, MSB_X, replay, report, run, Session, SpiceError)
+                        MSB_C, MSB_CAS, MSB_SRC, MSB_X, replay, report, run, Session, SpiceError,
+                        supply_lines)
 from tools.measure import dnl_inl, samples_at
 
 HOLD = 4e-6                              # time at each code (s)
@@ -71,8 +72,8 @@ def gate_table(k, on):
 
 def circuit(vdd):
     ramp = " ".join(f"{c * HOLD:.6e} {c}" for c in range(256))
-    lines = [f"Vsup vdd 0 {vdd!r}", "Iref vdd iref 10u", "Rref iref 0 100meg",
-             f"Vcode code 0 DC 0 PWL({ramp})"]
+    lines = supply_lines(vdd) + ["Iref vdd iref 10u", "Rref iref 0 100meg",
+                                 f"Vcode code 0 DC 0 PWL({ramp})"]
     for b in range(4):
         lines += [f"Vt{b} t{b}s 0 0", f"Rt{b} t{b}s t{b} 1k"]
     sw, swb = [], []

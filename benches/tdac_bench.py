@@ -1,7 +1,8 @@
 """What every tdac bench puts around the core, and the tester's trim replay.
 
 Around tdac_core (spice/tdac_core.sp):
-- VDD from one source at the run's supply; IREF is the platform's 10 uA with 100 MOhm from IREF
+- VDD from one source at the run's supply through the platform's grid, 0.5 Ohm with 2 nF of
+  decoupling at the pins (supply_lines); IREF is the platform's 10 uA with 100 MOhm from IREF
   to VSS (R9), and the bench prints V(IREF).
 - Logic pins (D0..D7, PHI, MUXEN) and trim pins are driven through 1 kOhm. A pin's drive is a
   waveform source (PWL with 0.5 ns edges, 0 V at t = 0) in series with a DC source that the replay
@@ -110,6 +111,18 @@ def alter_pwl(s, source, points, vdd, start=0):
     s.cmd(f"alter @{source}[pwl] = [ {flat} ]")
 
 
+# The supply: a source behind the platform's grid. Its 0.5 Ohm drops ~75 uV at the core's
+# ~150 uA; its 2 nF holds VDD through the drivers' edges. With an ideal source straight on VDD,
+# the drawn array's extracted capacitance from VBC to VDD, beside the switch gates' coupling to
+# VBC, took ngspice to ~6 times the Newton iterations a timestep (doc/failures.md).
+SUPPLY_OHM, SUPPLY_F = 0.5, 2e-9
+
+
+def supply_lines(vdd):
+    """VDD through the platform's grid; the source is vsup (alter it to change the supply)."""
+    return [f"Vsup vsup 0 {vdd!r}", f"Rsup vsup vdd {SUPPLY_OHM!r}", f"Csup vdd 0 {SUPPLY_F!r}"]
+
+
 XCORE = ("Xcore vdd 0 iref t0 t1 t2 t3 d0 d1 d2 d3 d4 d5 d6 d7 phi muxen vhold atest "
          "tdac_core")
 
@@ -120,8 +133,7 @@ def circuit(vdd, waves=None, extra="", dut=XCORE, drives=None):
     (benches/sweep.py: D0..D7 from the code). dut: what the drives and loads connect to
     (tdac_core unless a bench wires the blocks itself, on the same node names)."""
     waves, drives = waves or {}, drives or {}
-    lines = ["Vsup vdd 0 {vdd}".replace("{vdd}", repr(vdd)),
-             "Iref vdd iref 10u", "Rref iref 0 100meg"]
+    lines = supply_lines(vdd) + ["Iref vdd iref 10u", "Rref iref 0 100meg"]
     for b in range(4):
         lines += [f"Vt{b} t{b}s 0 0", f"Rt{b} t{b}s t{b} 1k"]
     for p in PINS:

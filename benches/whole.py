@@ -21,7 +21,7 @@ and normal mode follow in the same session: a reset, then 20 updates, each code 
 """
 import os
 
-from tdac_bench import (alter_pwl, COMPARATOR_AND_PAD, CORE, corner, MSB_C, MSB_X,
+from tdac_bench import (alter_pwl, COMPARATOR_AND_PAD, CORE, corner, MSB_C, MSB_X, supply_lines,
                         replay, report, ROOT, run, Session, SpiceError, T_SETTLE, TESTER_VDD,
                         transient, update_start, update_waves)
 from tools.measure import mean_power_uw, samples_at, track_err_lsb
@@ -65,7 +65,7 @@ def normal_waves():
 
 
 def circuit(vdd):
-    lines = [f"Vsup vdd 0 {vdd!r}", "Iref vdd iref 10u", "Rref iref 0 100meg"]
+    lines = supply_lines(vdd) + ["Iref vdd iref 10u", "Rref iref 0 100meg"]
     for b in range(4):
         lines += [f"Vt{b} t{b}s 0 0", f"Rt{b} t{b}s t{b} 1k"]
     for p in LOGIC_PINS:
