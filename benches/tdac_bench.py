@@ -33,12 +33,13 @@ TESTER_TRIM = 8
 PINS = [f"d{k}" for k in range(8)] + ["phi", "muxen"]
 CORE = [os.path.join(ROOT, "spice", "tdac_core.sp")]  # wiring only: included, not a listed cell
 
-COMPARATOR_AND_PAD = """
+PAD = """
 * ATEST: pad 2 pF, cable 10 pF, tester 100 MOhm
 Cpad atest 0 2p
 Ccab atest 0 10p
 Rtst atest 0 100meg
-* comparator input pair on VHOLD: NMOS pair, 20 uA tail (next stage of the receiver)
+"""
+COMPARATOR = """* comparator input pair on VHOLD: NMOS pair, 20 uA tail (next stage of the receiver)
 Vcref cref 0 0.5
 Itail vdd ctb 20u
 XMT0 ctb ctb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,6 +49,7 @@ XMI2 co2 cref cs 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XML1 co1 co1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2 co2 co2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """
+COMPARATOR_AND_PAD = PAD + COMPARATOR
 
 
 # One MSB unit of the drawn array: its x and c carry these labels (layout/tdac_array.py), so the
@@ -105,11 +107,12 @@ XCORE = ("Xcore vdd 0 iref t0 t1 t2 t3 d0 d1 d2 d3 d4 d5 d6 d7 phi muxen vhold a
          "tdac_core")
 
 
-def circuit(vdd, waves=None, extra="", dut=XCORE, drives=None):
+def circuit(vdd, waves=None, extra="", dut=XCORE, drives=None, vhold_load=COMPARATOR):
     """The core with its drives and loads. waves: pin -> [(time, 0/1), ...] for a transient.
     drives: pin -> a behavioural source's expression, in place of the pin's waveform source
     (benches/sweep.py: D0..D7 from the code). dut: what the drives and loads connect to
-    (tdac_core unless a bench wires the blocks itself, on the same node names)."""
+    (tdac_core unless a bench wires the blocks itself, on the same node names). vhold_load: the
+    receiver's stage on VHOLD (the static input pair unless a bench brings its own: benches/kick.py)."""
     waves, drives = waves or {}, drives or {}
     lines = ["Vsup vdd 0 {vdd}".replace("{vdd}", repr(vdd)),
              "Iref vdd iref 10u", "Rref iref 0 100meg"]
@@ -122,7 +125,7 @@ def circuit(vdd, waves=None, extra="", dut=XCORE, drives=None):
             lines.append(f"Vw{p} {p}w 0 {pwl(waves[p], vdd) if p in waves else '0'}")
         lines += [f"Vo{p} {p}s {p}w 0", f"R{p} {p}s {p} 1k"]
     lines.append(dut)
-    return "\n".join(lines) + "\n" + COMPARATOR_AND_PAD + extra
+    return "\n".join(lines) + "\n" + PAD + vhold_load + extra
 
 
 def set_trim(s, k, vdd):
@@ -171,12 +174,14 @@ def replay(s, vdd_run, temp_run, tester_state=core_tester_state, run_state=core_
     return k, v8
 
 
-def start(title, waves=None, extra="", includes=(), options=()):
+def start(title, waves=None, extra="", includes=(), options=(), vhold_load=COMPARATOR):
     """A session on this run's die, already replayed. Returns (session, vdd, temp, k, v8).
     includes: more SPICE files after $SIGNOFF_NETLIST (other blocks' schematics when the netlist
-    holds a drawn block alone); options: ngspice options set before the first analysis."""
+    holds a drawn block alone); options: ngspice options set before the first analysis;
+    vhold_load: as in circuit()."""
     vdd, temp = corner()
-    s = Session(title, circuit(vdd, waves, extra), includes=CORE + list(includes))
+    s = Session(title, circuit(vdd, waves, extra, vhold_load=vhold_load),
+                includes=CORE + list(includes))
     for opt in options:
         s.cmd(f"option {opt}")
     k, v8 = replay(s, vdd, temp)

@@ -177,3 +177,49 @@ def unit_margins(vdd, v_src_drain, v_common, v_out, vdsat_src, vdsat_cas):
         raise ValueError(f"not a PMOS stack from VDD down: vdd {vdd}, drain {x}, common {c}, "
                          f"vdsat {ds}, {dc}")
     return vdd - x - ds, x - c - dc, c - out
+
+
+def kick_err_lsb(t_on, v_on, t_off, v_off, instants):
+    """Worst |v_on - v_off| at the instants, in LSB, and its index: two runs of the same node
+    (clock on, clock off) on their own time grids, each read by linear interpolation."""
+    on = samples_at(t_on, v_on, instants)
+    off = samples_at(t_off, v_off, instants)
+    i = int(np.argmax(np.abs(on - off)))
+    return float(abs(on[i] - off[i])) / LSB_V, i
+
+
+def window_charges_fc(t, i, starts, stops):
+    """The charge (fC) of a current i (A) over each window starts[k]..stops[k], by the trapezoid
+    rule on the data points inside it and the interpolated ends (signed, as i is)."""
+    t, i = _waveform(t, i)
+    a, b = _array(np.atleast_1d(starts), "starts"), _array(np.atleast_1d(stops), "stops")
+    if a.size != b.size:
+        raise ValueError(f"starts and stops differ in length ({a.size} vs {b.size})")
+    if np.any(b <= a) or a.min() < t[0] or b.max() > t[-1]:
+        raise ValueError(f"windows must be non-empty and inside the data {t[0]:g}..{t[-1]:g}")
+    out = []
+    for t0, t1 in zip(a, b):
+        inside = (t > t0) & (t < t1)
+        tw = np.concatenate(([t0], t[inside], [t1]))
+        iw = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+        out.append(np.sum((iw[1:] + iw[:-1]) * np.diff(tw)) / 2 * 1e15)
+    return np.array(out)
+
+
+def decision_counts(out, diff, vdd, min_overdrive):
+    """A latch's decisions against its input: (n_high, n_low, n_wrong) over the decisions whose
+    input difference diff (V, + where the output should go high) is at least min_overdrive (V)
+    in magnitude. out: the next stage's output after each decision (V); an output between 10%
+    and 90% of vdd counts as wrong (undecided)."""
+    out, diff = _array(np.atleast_1d(out), "out"), _array(np.atleast_1d(diff), "diff")
+    vdd, od = _scalar(vdd, "vdd"), _scalar(min_overdrive, "min_overdrive")
+    if out.size != diff.size:
+        raise ValueError(f"out and diff differ in length ({out.size} vs {diff.size})")
+    if vdd <= 0 or od < 0:
+        raise ValueError(f"need vdd > 0 and min_overdrive >= 0, got {vdd}, {od}")
+    judged = np.abs(diff) >= od
+    high, low = out > 0.9 * vdd, out < 0.1 * vdd
+    n_high = int(np.sum(judged & high))
+    n_low = int(np.sum(judged & low))
+    wrong = judged & ~((high & (diff > 0)) | (low & (diff < 0)))
+    return n_high, n_low, int(np.sum(wrong))
