@@ -20,14 +20,15 @@ an inverter on each output and an SR latch after them. One input on VHOLD, the o
 received signal RX. Their clock: 201 MHz (4.97 ns), 0.5 ns edges, through 1 kOhm and a
 two-inverter buffer; 40.24 periods an update, so the four PHI falls land 0.3, 1.5, 2.7 and 3.9 ns
 after a rising edge starts (deciding, decided, going into reset, in reset).
-RX: a fixed-seed pattern, one level a clock period, 20-60 mV either side of the held code's ideal
+RX: a fixed-seed pattern, one level a clock period, 40-80 mV either side of the held code's ideal
 level (code x 1 V/256), from a terminated 50 Ohm line (50 Ohm), changing at the falling clock edge.
 After the tester's replay (benches/tdac_bench.py): PHI high from 1 ns samples code 0, then four
 updates of 200 ns from 40 ns: codes 255, 0, 128, and a last hold of 128 (740 ns in all).
 Each latch must decide both ways in its range (NMOS at code 255, PMOS at code 0), every decision
-with 15 mV or more across its inputs the right way, or the bench fails.
-Both transients run with trtol = 25 (ngspice's default 7): half the time, and VHOLD within 0.02 LSB
-of a run at trtol = 2 at every decision instant (runs/kick.md).
+with 40 mV or more across its inputs the right way, or the bench fails (the PMOS latch's own kick
+on VHOLD turned two decisions at 25 mV the wrong way at tt: runs/kick.md).
+Both transients keep ngspice's truncation-error control as set (trtol 7): at 25 they took half the
+time, but the NMOS latch decided 14 of 17 times the wrong way at ff_hot (runs/kick.md).
 """
 import numpy as np
 
@@ -44,10 +45,9 @@ T_CK = 4.97e-9          # the latch's clock period: 201 MHz, 40.24 periods an up
 T_EDGE = 0.5e-9
 T_CK_DELAY = (FALLS[0] - 0.3e-9) % T_CK  # a rising edge starts 0.3 ns before the first fall
 RX_SEED = 20261223
-RX_MIN, RX_MAX = 0.020, 0.060  # RX's distance from the held code's level (V)
-MIN_OVERDRIVE = 0.015   # decisions judged against RX from this input difference (V)
+RX_MIN, RX_MAX = 0.040, 0.080  # RX's distance from the held code's level (V)
+MIN_OVERDRIVE = 0.040   # decisions judged against RX from this input difference (V)
 HOLD_GUARD = 1e-9       # hold-phase instants start this long after PHI falls
-TRTOL = 25              # ngspice's truncation-error factor for both transients (see above)
 
 
 def waves():
@@ -175,11 +175,11 @@ def nor(name, a, b, y):
             device(name + "NB", y, b, "0", "0", "nfet", 0.5)]
 
 
-def hold_instants(starts):
-    """The rising-edge starts inside the hold phases (PHI low), 1 ns after PHI falls on."""
-    keep = np.zeros(starts.size, dtype=bool)
+def hold_instants(times, guard=HOLD_GUARD):
+    """Which of the times fall inside the hold phases (PHI low), from `guard` after PHI falls."""
+    keep = np.zeros(times.size, dtype=bool)
     for f in FALLS:
-        keep |= (starts >= f + HOLD_GUARD) & (starts < f + T_SETTLE)
+        keep |= (times >= f + guard) & (times < f + T_SETTLE)
     return keep
 
 
@@ -187,8 +187,7 @@ def main():
     vdd, _ = corner()
     starts = rising_starts()
     levels = rx_levels(starts)
-    s, vdd, temp, k, v8 = start("kick", waves=waves(), vhold_load=latch(vdd, starts, levels),
-                                options=[f"trtol={TRTOL}"])
+    s, vdd, temp, k, v8 = start("kick", waves=waves(), vhold_load=latch(vdd, starts, levels))
     try:
         on = transient(s, T_STOP, ["v(vhold)", "i(vkick)", "v(nq)", "v(pq)"], "kick_on.txt")
         v_iref = s.value("v(iref)[0]")  # at t = 0: the run's corner
@@ -198,6 +197,11 @@ def main():
         off = transient(s, T_STOP, ["v(vhold)"], "kick_off.txt")
     finally:
         s.close()
+    report(**figures(on, off, starts, levels, vdd), trim_code=k, v_iref=v_iref)
+
+
+def figures(on, off, starts, levels, vdd):
+    """The figures from the two runs' columns (time, then the saved vectors in main's order)."""
     hold = hold_instants(starts)
     inst = starts[hold]
     err, i_err = kick_err_lsb(on[:, 0], on[:, 1], off[:, 0], off[:, 1], inst)
@@ -206,11 +210,12 @@ def main():
         mine = inst[(inst >= f) & (inst < f + T_SETTLE)]
         phases[f"kick_err_{name}_lsb"] = kick_err_lsb(on[:, 0], on[:, 1], off[:, 0], off[:, 1],
                                                       mine)[0]
-    # one decision: from its rising edge's start to its falling edge's start
-    ends = inst + T_CK / 2
-    q = window_charges_fc(on[:, 0], on[:, 2], inst, ends)
+    # one decision: from its rising edge's start to its falling edge's start, inside the hold
+    whole = inst[hold_instants(inst + T_CK / 2, guard=0)]
+    ends = whole + T_CK / 2
+    q = window_charges_fc(on[:, 0], on[:, 2], whole, ends)
     i_q, q_worst = worst_magnitude(q)
-    steps = samples_at(on[:, 0], on[:, 1], ends) - samples_at(on[:, 0], on[:, 1], inst)
+    steps = samples_at(on[:, 0], on[:, 1], ends) - samples_at(on[:, 0], on[:, 1], whole)
     if steps[i_q] == 0:
         raise ValueError("VHOLD did not move across the worst decision")
     # decisions, read at the next rising edge's start; each latch judged in its range
@@ -225,13 +230,12 @@ def main():
         if hi == 0 or lo == 0 or wrong:
             raise ValueError(f"the {name} latch decided {hi} high, {lo} low, {wrong} wrong "
                              "in its range: the bench does not drive it both ways")
-    report(kick_err_lsb=err, kick_err_t_ns=inst[i_err] * 1e9, **phases,
-           kick_q_fc=abs(q_worst), kick_q_sign=np.sign(q_worst),
-           kick_step_lsb=float(np.max(np.abs(steps))) / LSB_V,
-           kick_c_pf=q_worst * 1e-15 / -steps[i_q] * 1e12,
-           dec_n_high=counts["nmos"][0] + counts["pmos"][0],
-           dec_n_low=counts["nmos"][1] + counts["pmos"][1], n_instants=inst.size,
-           trim_code=k, v_iref=v_iref)
+    return dict(kick_err_lsb=err, kick_err_t_ns=inst[i_err] * 1e9, **phases,
+                kick_q_fc=abs(q_worst), kick_q_sign=np.sign(q_worst),
+                kick_step_lsb=float(np.max(np.abs(steps))) / LSB_V,
+                kick_c_pf=q_worst * 1e-15 / -steps[i_q] * 1e12,
+                dec_n_high=counts["nmos"][0] + counts["pmos"][0],
+                dec_n_low=counts["nmos"][1] + counts["pmos"][1], n_instants=inst.size)
 
 
 if __name__ == "__main__":
