@@ -25,10 +25,9 @@ level (code x 1 V/256), from a terminated 50 Ohm line (50 Ohm), changing at the 
 After the tester's replay (benches/tdac_bench.py): PHI high from 1 ns samples code 0, then four
 updates of 200 ns from 40 ns: codes 255, 0, 128, and a last hold of 128 (740 ns in all).
 Each latch must decide both ways in its range (NMOS at code 255, PMOS at code 0), every decision
-with 40 mV or more across its inputs the right way, or the bench fails (the PMOS latch's own kick
-on VHOLD turned two decisions at 25 mV the wrong way at tt: runs/kick.md).
-Both transients keep ngspice's truncation-error control as set (trtol 7): at 25 they took half the
-time, but the NMOS latch decided 14 of 17 times the wrong way at ff_hot (runs/kick.md).
+with 40 mV or more across its inputs the right way, or the bench fails. Both transients keep
+ngspice's truncation-error control as set: a looser one turned the latches' decisions
+(runs/kick.md).
 """
 import numpy as np
 
@@ -111,16 +110,15 @@ def latch(vdd, starts, levels, clock_on=True):
         "* receiver's latch clock: 201 MHz, 0.5 ns edges, through 1 kOhm",
         f"Vck ckw 0 PULSE(0 {high!r} {T_CK_DELAY:.5e} {T_EDGE:g} {T_EDGE:g} {pw:.5e} {T_CK:.5e})",
         "Rck ckw ck 1k",
-        "* clock buffer: 2/1 um inverters, ~25 fF (PMOS latch tail and resets) in ~0.1 ns",
+        "* clock buffer: 2/1 um inverters, ~15 fF each (tails, resets) in ~0.1 ns",
         device("BP1", "ckb", "ck", "vdd", "vdd", p, 2), device("BN1", "ckb", "ck", "0", "0", n, 1),
         device("BP2", "cki", "ckb", "vdd", "vdd", p, 2), device("BN2", "cki", "ckb", "0", "0", n, 1),
         "* ammeter from VHOLD to both latches' inputs",
         "Vkick vhold vin 0",
-        "* received signal from a 50 Ohm line, terminated (through 50 Ohm; behind 1 kOhm the",
-        "* latch's own kick moved RX by ~20 mV during a decision)",
+        "* received signal from a terminated 50 Ohm line: stiff against the latch's own kick",
         rx_source(starts, levels),
         "Rrx rxw rx 50",
-        "* NMOS-input StrongARM (evaluates while cki is high; decides for inputs above ~0.6 V)",
+        "* NMOS-input StrongARM (evaluates while cki is high; decides above ~0.75 V, ~0.9 V at ss_cold)",
         "* tail 4 um: as wide as an input so its Vds stays small and the pair sets the current",
         device("NT", "nt", "cki", "0", "0", n, 4),
         "* input pair 4/0.15 um: a 250 MHz slicer's pair (gm for a ~0.2 ns decision at 20 mV)",
