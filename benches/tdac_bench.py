@@ -258,6 +258,13 @@ def ac_point(s, freq, names):
     return out
 
 
+# Branch currents in a transient converge to 100 pA, not ngspice's 1 pA (0.03% of a unit
+# source's 0.39 uA): on the drawn array's extraction some code ranges otherwise took ~6-10 times
+# the Newton iterations a timestep (over 15 minutes for one 32-code segment of the model bench,
+# against ~2), while held levels moved by at most 8 uV (doc/failures.md, item 50).
+TRAN_ABSTOL = 1e-10
+
+
 def transient(s, tstop, names, filename, tmax=2e-9):
     """One transient from the operating point at t = 0 (gear: no trapezoidal ringing on the
     held node); returns the vectors' columns after time. Only `names` and v(iref) (which the
@@ -266,6 +273,7 @@ def transient(s, tstop, names, filename, tmax=2e-9):
     default solver, in 15-35% less time (runs/benches.md)."""
     s.save(list(dict.fromkeys(list(names) + ["v(iref)"])))
     s.cmd("option method=gear")
+    s.cmd(f"option abstol={TRAN_ABSTOL!r}")
     s.cmd(f"tran 0.1n {tstop:.5e} 0 {tmax:.3e}")
     data = s.waves(names, filename)
     s.unsave()

@@ -315,7 +315,7 @@ def build():
 
     # --- Bit cells ---
     # Switch row: MOk (IOUT strips at both ends, ck between) then MDk, diffusions from Y_SW.
-    y_pair0 = Y_SW + 6.4
+    y_pair0 = Y_SW + 6.8
     levels = max(-(-cells[k]["rows"] // 2) for k in range(8))
     for k in range(8):
         cl = cells[k]
@@ -360,6 +360,10 @@ def build():
         b("m3", xx - 0.2, min(ys["x"]) - 0.165, xx + 0.2, TRACK_Y[k] + 0.3)
         y_top = y_pair0 + PAIR * ((cl["rows"] - 1) // 2) + 2.6
         b("lvtn", x0 - 0.3, Y_SW - 0.7, x1 + 0.3, y_top)
+
+    # An n-tap strip between the switch rows and the first cascode pair: it shields the cascodes'
+    # VBC poly from the switch gates (SWk, SWBk), whose edges would otherwise couple into VBC.
+    ntap(d, Y_SW + 3.9, X_CELLS, x_cells_end, coll["VDD"])
 
     # VBC: a metal-1 rail along each pair's strap, out to its collector.
     for j in range(levels):

@@ -393,3 +393,19 @@ said), its cause, and the fix. Newest last.
     runs only `make test`, whose signoff step did build it. Fix: every target that simulates
     depends on the logic and on every layout/<block>.py's GDS (a pattern rule), and
     tests/test_make.py dry-runs each target from a copy of the tracked files alone.
+50. **Newton iterations on the drawn array's extraction.** After item 42's drawing the model
+    bench's segments took 8-15 minutes each (2-2.5 before) and the segment of codes 0-31 ran into
+    its 15-minute time-out. A segment of 8 codes (runs/benches.md, last section) took 100-120 s
+    with the extraction against 14 s with the schematic and 23 s with the extraction's capacitors
+    left out: ~21,000 Newton iterations against ~3,700 for as many timepoints. Taking the
+    extraction apart, it took both the capacitance from VBC to VDD and the switch gates' (SWk,
+    SWBk) coupling to VBC, at any value (a tenth and ten times both gave the same time); the same
+    capacitance to VSS did not; gmin, chgtol, reltol, maxord 1, a 1 ns step limit, trapezoidal
+    integration and the Sparse solver did not help. Fixes: the benches feed VDD through the
+    platform's grid (0.5 Ohm, 2 nF) in place of an ideal source on the node, which cured codes
+    31-38; an n-tap strip between the switch rows and the cascodes (layout/tdac_array.py), which
+    cut the switch gates' coupling to VBC to a third (bit 7: 0.18 -> 0.06 fF) and did not cure
+    it; and transients converge branch currents to 100 pA in place of 1 pA (abstol), which cured
+    every code range tried (codes 0-7: over 250 s -> 26 s; 96-103: 256 -> 43 s) and moved the
+    held levels by at most 8 uV (0.002 LSB). The model bench now takes 3 min 54 s (8 processes).
+    Not traced to a circuit cause.

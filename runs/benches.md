@@ -144,3 +144,32 @@ themselves. What it would take:
 | sh_ron, sh_leak, sh_pedestal, mux_ron | their corners | a few seconds each |
 
 CI's total: runs/ci.md.
+
+## Newton iterations on the drawn array (2026-12-23; doc/failures.md, item 50)
+
+A scratch command bench (not committed) ran one model-bench segment of 8 codes at tt (replay, the
+lead-in code's operating point with PHI high, 8 updates of 200 ns, `transient()`), printing its
+transient's wall time and ngspice's `rusage all`; the machine was shared with two or three other
+ngspice runs. "ext" is the drawn array's extraction (layout at 66d5d75, or with the n-tap shield
+where said), "sch" the schematic.
+
+| Array | Change | Codes | Transient | Newton iterations |
+|---|---|---|---|---|
+| sch, old S/H and new | | 31-38 | 14 s (old array's schematic: 30 s) | 3,679 |
+| ext | | 31-38 | 99-120 s | 21,102 |
+| ext | no capacitors | 31-38 | 23 s | 3,692 |
+| ext | no capacitor from VBC to VDD | 31-38 | 25 s | |
+| ext | the same capacitor to VSS | 31-38 | 28 s | |
+| ext | no coupling from SWk, SWBk to VBC | 31-38 | 20 s | |
+| ext | that coupling x 0.1 or x 10 | 31-38 | 128-130 s | |
+| ext | gmin 1e-15, chgtol 1e-16, reltol 1e-4, maxord 1, trap, Sparse | 31-38 | 102-184 s | 21,984-37,886 |
+| ext | VDD through 0.5 Ohm and 2 nF | 31-38 | 19 s | 3,719 |
+| ext | the same | 0-7 | over 250 s | |
+| ext, n-tap shield | the same | 0-7 | over 200 s | |
+| ext, n-tap shield | the same, abstol 1e-11 | 0-7 | 48 s | 11,646 |
+| ext, n-tap shield | the same, abstol 1e-10 | 0-7 | 26-44 s | 5,528 |
+| ext, n-tap shield | the same, abstol 1e-12 / 1e-10 | 96-103 | 256 s / 43 s | 55,741 / 5,639 |
+
+The two runs of codes 96-103 agree within 8.2 uV at the held readings (95 ns into each hold) and
+30 uV anywhere in the transient. The model bench at tt with both fixes: 3 min 54 s wall, 1,046 s
+CPU, 663 MB peak, max_err_lsb 0.0214 (build/m_model10).
