@@ -91,3 +91,18 @@ buffer VHOLD before its latch."
 Cost against the aim of 3 minutes a corner: 3.8-5.4 min on main's array (CPU 227-323 s), 693 MB;
 not met. The clock-on transient is most of it (5,660-6,790 points for 740 ns against 640-790 for the
 clock-off run); the codes 0 -> 255 -> 0 -> 128 and their 100 ns holds set its length.
+
+## Attempt 3: C_H and C_M 20 x 20 um (0.82 pF nominal)
+
+`signoff sim` of a copy of signoff/tdac.toml whose tdac_sh has both MiMs 20 x 20 um (everything
+else as committed at a4e0da1, drawn array), 2026-12-23, no mismatch:
+
+| Bench | Corner | Figure |
+|---|---|---|
+| kick | ff_hot | kick_err_lsb 1.110 (0a 1.110, 255 0.520, 0b 0.687, 128 0.206), kick_q_fc 5.67, kick_c_pf 0.699 |
+| settle | ss_cold at 85 C (row settle_hot_lowv) | err_lsb 4.456 (0 -> 255), C_node with C_M 0.98 / 1.03 / 1.58 pF at codes 0 / 128 / 255 |
+
+2.5 times the capacitance takes the kick from 2.93 to 1.11 LSB at ff_hot, still 4.4 times the
+limit, and the held level then misses settling by 9 times its limit. The row stays listed
+(signoff/pending) with the three attempts; the datasheet gives the charge a receiver's latch may
+kick back.
