@@ -99,7 +99,9 @@ def test_offset_file_missing_fails(tmp_path, monkeypatch):
 
 def test_pick_uses_committed_offset():
     off = trim.measured_offset()
-    assert 0 < off < 0.005  # ATEST reads above the held level (pedestal, kick), by about 0.9 mV
-    v8 = 2 * trim.TARGET_V / (trim.ratio(8) + trim.ratio(9)) * (1 + 1e-5)
-    assert trim.pick(v8) == trim.pick(v8, off) == 9
-    assert cli(f"{v8:.9f}").stdout == "9\n"
+    assert abs(off) < 0.005  # a fraction of a mV: the mux's drop and what the S/H leaves
+    # just either side of the reading where codes 8 and 9 tie with the committed offset
+    tie = 2 * (trim.TARGET_V + off) / (trim.ratio(8) + trim.ratio(9))
+    assert trim.pick(tie * (1 - 1e-5)) == trim.pick(tie * (1 - 1e-5), off) == 9
+    assert trim.pick(tie * (1 + 1e-5)) == trim.pick(tie * (1 + 1e-5), off) == 8
+    assert cli(f"{tie * (1 - 1e-5):.9f}").stdout == "9\n"
