@@ -2,7 +2,9 @@ tdac: design review table
 =========================
 
 One row for each finding of the reviews of tdac: the review of the plan (R1-R9), the second review
-of the plan (cases 1-2) and the review of the first cut (A-H). Each row names the run or test that
+of the plan (cases 1-2), the review of the first cut (A-H), and of the review of the built
+specification and its second reading the findings taken up so far (I, J, O, R, T; the others are
+listed in signoff/pending). Each row names the run or test that
 covers the finding and its result. Every figure says whether it comes from the schematic or the
 extracted array, and names its run: (sim) is a ``signoff sim`` run made while building
 (runs/benches.md), (CI) the signoff run of CI (runs/ci.md; build/signoff/tdac/spec/table.md).
@@ -176,3 +178,62 @@ Review of the first cut
      - ~670 MB a run with the core (the kit's model subcircuits set that floor), whole 948 MB,
        array_sweep ~1.07 GB on the extracted array; the decks ctrl_smoke and sh_pedestal still
        keep every vector (343 and 110 MB)
+
+Review of the built specification, and its second reading
+---------------------------------------------------------
+
+Figures: (CI) is the CI run of commit 78ba96c (runs/ci.md); (sim) a ``signoff sim`` run made
+while building, named in the runs/ file cited. "drawn" is tdac_array from its extraction with the
+other blocks as schematics (only the array is drawn).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 40 35
+
+   * - #
+     - Finding
+     - Run or test
+     - Result
+   * - I
+     - settling misses at the hot crossing; the DAC node 2.5 times its budget
+     - the array rebuilt at the cause: 255 unit sources as separate instances, one cascode and
+       switch pair a bit, a weak dump switch (spice/tdac_array.sp; doc/failures.md, items 42-43);
+       drawn anew (layout/tdac_array.py); bench settle prints C_node at codes 0, 128 and 255;
+       rows settle (ss_cold) and settle_hot_lowv (ss, 85 C, 1.62 V); variants at four crossings
+       in runs/settle.md
+     - settle_hot_lowv 0.274 LSB (was 0.816), settle 0.049 LSB (was 0.361), drawn, (CI); C_node
+       at code 255 0.31-0.55 pF on the schematic without the S/H's C_M (was 0.88-1.06 pF), and
+       0.43 / 0.48 / 1.03 pF at codes 0 / 128 / 255 at the hot crossing with C_M behind its 1 kOhm (drawn,
+       CI). tdac_array.toml SIGNOFF PASS with the fault drain_to_dump (an MO7 finger's drain on
+       the dump) caught by LVS (CI). Met
+   * - J
+     - no bench has the receiver's clocked latch
+     - bench kick: two StrongARM latches (4 um input pairs) on VHOLD at 201 MHz, no phase relation
+       to the update, clock running against stopped in one session; project row kick (<= 0.25
+       LSB, tt, ss_cold, ff_hot); runs/kick.md
+     - **unmet**: 1.82 / 1.33 / 2.87 LSB at tt / ss_cold / ff_hot (drawn, CI); 0.85-1.82 LSB with C_H 0.46 pF,
+       1.11 LSB at ff_hot with 0.82 pF, which misses settling by 9 times (sim). The latch kicks
+       3.2-5.6 fC a decision; 0.25 LSB would need ~3.4 pF on VHOLD. Listed after three attempts
+       (signoff/pending); the datasheet limits a receiver's kick-back to 0.25 fC a decision
+   * - O
+     - the code-0 held level not traced
+     - taken apart on the old S/H (runs/pedestal.md; doc/failures.md, item 47): pedestal at 0 V,
+       the comparator pair's gate, the drivers' edges, PHI's coupling; bench sh_pedestal prints
+       ped_code0_mv at three corners
+     - the pedestal at 0 V was the cause (-0.44 to -0.86 mV of the -0.33 to -0.69 mV held);
+       now ped_code0_mv +0.026 / +0.037 / -0.002 mV at tt / ss_cold / ff_hot (drawn, CI)
+   * - R
+     - ``make`` fails in a fresh clone
+     - every target that simulates builds the logic and every drawn block's layout first
+       (Makefile); tests/test_make.py dry-runs each target from the tracked files alone;
+       ``make`` in a fresh clone with an empty HOME
+     - ``make`` in a fresh clone of 4041130, empty HOME: exit 0 in 2 min 49 s, main_typ 0.071 LSB
+       (drawn, sim); test_make passes (CI). Met
+   * - T
+     - the pedestal measured on a node the chip does not have
+     - bench sh_pedestal now the core itself (the tester's trim replayed, eleven levels over
+       0-1 V, the node as the drawn array makes it); row sh_pedestal at tt, ss_cold, ff_hot; the
+       S/H opens its gate between C_H and an equal MiM fed through 1 kOhm (spice/tdac_sh.sp;
+       doc/failures.md, items 45-46; runs/pedestal.md)
+     - ped_max_mv 0.157 / 0.079 / 0.206 mV at tt / ss_cold / ff_hot, bow 0.218 mV at ff_hot (drawn, CI), against
+       0.62-0.86 mV on the core before. Met

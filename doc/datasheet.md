@@ -24,19 +24,24 @@ Contents: [what it does](#what-it-does), [pins](#pins), [operating conditions](#
 
 ## What it does
 
-- **Array.** 255 cascoded PMOS unit current sources (0.39 uA each at trim 8, tt), grouped as
-  binary bits of 2^k units, each unit its own device. A PMOS differential switch per unit steers
-  its current to the DAC node (IOUT) or dumps it to VSS, so the sources never turn off.
+- **Array.** 255 PMOS unit current sources (0.39 uA each at trim 8, tt), grouped as binary bits
+  of 2^k units, each unit its own device, common-centroid. Each bit has one cascode and one PMOS
+  differential switch pair, sized for its current, which steers the bit to the DAC node (IOUT) or
+  dumps it to VSS, so the sources never turn off. Only an on bit's cascode and switch ride on
+  IOUT, so the node carries 0.05-0.11 pF of the array at code 0 and up to ~0.5 pF at full scale.
 - **Load.** 10 kOhm of res_high_po at IOUT: 255 units give 0.996 V.
 - **Reference.** tdac_ref mirrors the 10 uA on IREF into the array's gate voltages VBP (sources)
   and VBC (cascodes). A 4-bit trim on the TRIM pins scales the mirror's gain from 0.82 to 1.18
-  times in near-equal ratio steps of about 2.5% (per die under mismatch: [R9]), which takes out
+  times in near-equal ratio steps of about 2.5% (per die under mismatch: [CI]), which takes out
   the load's process spread.
 - **Switch drivers.** tdac_drv turns the eight code bits into the complementary switch gates, with a
   low crossing so that at a code change both switches of a unit are on, never both off.
 - **Sample-and-hold.** A CMOS transmission gate (lvt devices, half-size dummies switched in
-  antiphase) samples IOUT onto C_H, a 15 x 15 um cap_mim_m3_1 (0.46 pF nominal), while SAMPLE_IN
-  is high. VHOLD is C_H's top plate: it holds while the DAC node settles to the next code.
+  antiphase) samples IOUT onto C_H, a 12.5 x 12.5 um cap_mim_m3_1 (0.32 pF nominal), while
+  SAMPLE_IN is high. The gate's input side is an equal MiM fed from IOUT through 1 kOhm, so the
+  gate always opens between two equal capacitors and its channel charge splits evenly whatever
+  the DAC node's capacitance is. VHOLD is C_H's top plate: it holds while the DAC node settles to
+  the next code.
 - **Test mux.** An lvt transmission gate puts IOUT on the ATEST pad in test mode only.
 - **Test logic.** tdac_ctrl (SystemVerilog, mapped to sky130_fd_sc_hd) passes CODE_IN and
   SAMPLE_IN through in normal mode; in test mode it holds the sample switch closed, turns the mux
@@ -48,7 +53,7 @@ Contents: [what it does](#what-it-does), [pins](#pins), [operating conditions](#
 |---|---|---|---|
 | VDD | supply | 1.62-1.98 V | one supply for analog and logic |
 | VSS | ground | 0 V | substrate at VSS |
-| IREF | current in | 10 uA into the pin; the pin sits at 0.60-0.70 V (0.645 V tt; 0.599 V ff_hot; 0.699 V ss_cold; [R4], ext) | the platform's bias current source, which must keep its 10 uA up to that voltage (the architecture and budgets page, "Pins of tdac": V(IREF) <= VDD - 0.3 V). Inside: an NMOS input diode (nfet_01v8 units, cascoded). Benches: ideal 10 uA with 100 MOhm to VSS |
+| IREF | current in | 10 uA into the pin; the pin sits at 0.60-0.70 V (0.645 V tt; 0.599 V ff_hot; 0.699 V ss_cold; [CI], ext) | the platform's bias current source, which must keep its 10 uA up to that voltage (the architecture and budgets page, "Pins of tdac": V(IREF) <= VDD - 0.3 V). Inside: an NMOS input diode (nfet_01v8 units, cascoded). Benches: ideal 10 uA with 100 MOhm to VSS |
 | TRIM[3:0] | CMOS in, static | 0 / VDD | the trim register or fuses of the platform; loads one minimum inverter and switch gates in tdac_ref. Trim code k = TRIM[3:0], default 8 |
 | CODE_IN[7:0] | CMOS in | 0 / VDD | the receiver's threshold logic; one sky130_fd_sc_hd cell input each. Changes no sooner than 5 ns after SAMPLE_IN falls |
 | SAMPLE_IN | CMOS in | 0 / VDD | high: sample phase (the last 100 ns of each 200 ns update) |
@@ -117,10 +122,10 @@ tdac_mux.sp, wired by spice/tdac_core.sp; the logic is rtl/tdac_ctrl.sv.
 | Block | Devices (main sizes) | Job |
 |---|---|---|
 | tdac_ref | NMOS input diode and legs of nfet_01v8 2/16 units with nfet_01v8_lvt 8/4 cascodes; a cascoded PMOS diode of array units; a cascode replica (three lvt 2/1 diodes under 290 um of res_high_po) | IREF to VBP and VBC; gain law g(k)/g(8) = (74 + k)/(90 - k) |
-| tdac_array | per unit: pfet_01v8 4/12 source, pfet_01v8_lvt 2/1 cascode, two pfet_01v8_lvt 0.42/0.35 switches | 255 units, bit k = 2^k units |
+| tdac_array | per unit: pfet_01v8 4/12 source; per bit: pfet_01v8_lvt cascode of 2^k fingers 2/1, output switch 0.21 um a unit (0.35 long), dump switch 1/36 of 0.42 um a unit (0.42 um minimum) | 255 units, bit k = 2^k units |
 | tdac_drv | per bit: inverter chain with a strong-NMOS, weak-PMOS output stage | switch gates SWk, SWBk |
 | tdac_load | res_high_po 1.41 um wide, two 20.5 um segments | 10 kOhm at IOUT |
-| tdac_sh | lvt transmission gate, half-size dummies, local phase inverters, cap_mim_m3_1 15 x 15 um | VHOLD |
+| tdac_sh | lvt transmission gate (nfet 2 x 2/0.25, pfet 2 x 4/0.35), half-size dummies, local phase inverters, C_H and C_M cap_mim_m3_1 12.5 x 12.5 um, 1 kOhm res_high_po | VHOLD |
 | tdac_mux | lvt transmission gate (nfet 2 x 2/0.25, pfet 2 x 5/0.35) | IOUT to ATEST in test mode |
 | tdac_ctrl | sky130_fd_sc_hd cells | normal and test mode |
 
@@ -128,9 +133,10 @@ tdac_mux.sp, wired by spice/tdac_core.sp; the logic is rtl/tdac_ctrl.sv.
 
 ![layout](img/layout.png)
 
-The drawn array (layout/tdac_array.py, `make layout`): 16 x 16 unit positions common-centroid
-about the array's centre in both axes (255 units and one spare), in a ring of dummy units,
-107.8 x 311.8 um, turned 90 degrees in the picture. doc/tdac_array.png is the same array upright
+The drawn array (layout/tdac_array.py, `make layout`): 16 x 16 unit sources common-centroid
+about the array's centre in both axes (255 units and one spare), in a ring of dummy units, and
+under them eight bit cells (each bit's cascode fingers and switch pair on a short IOUT bus),
+103.5 x 277.6 um, turned 90 degrees in the picture. doc/tdac_array.png is the same array upright
 in the kit's layer colours. The reference, drivers, load, sample-and-hold, mux and logic are not
 drawn yet: their wiring to the array is estimated in spice/tdac_core.sp.
 
@@ -140,24 +146,26 @@ Each plot is made by doc/plots.py from a run folder under build/plots/ (`make pl
 names the folder and the view, and doc/plots.md lists the runs.
 
 **DNL and INL against code, worst die** ([CI]: the worst DNL of the 91 dies, ss_cold sample 19;
-ext). DNL 0.373 LSB at the major carry 127 -> 128; that die's endpoint INL 0.208 LSB.
+ext). DNL 0.337 LSB at the major carry 127 -> 128; that die's endpoint INL 0.209 LSB.
 
 ![dnl_inl](img/dnl_inl.png)
 
-**Held level through a full-scale step** (settle, ss_cold, trim 3; ext, [R2]). Left: VHOLD over five
+**Held level through a full-scale step** (settle, ss_cold, trim 3; ext, [CI]). Left: VHOLD over five
 updates (codes 0, 255, 0, 228, 0; grey: sample phases). Right: the last 60 ns of the 0 -> 255
-sample phase against the level held at its end; the bench's figure is 0.361 LSB against the
-operating point.
+sample phase against the level held at its end; the bench's figure is 0.004 LSB for that step
+against the operating point (0.049 LSB worst, 0 -> 228).
 
 ![settle](img/settle.png)
 
-**Droop** (droop, ff_hot, trim 14; ext, [R3]). VHOLD while held, from 5 ns after SAMPLE falls, with
+**Droop** (droop, ff_hot, trim 14; ext, [CI]). VHOLD while held, from 5 ns after SAMPLE falls, with
 the DAC node stepping full scale 5 ns after SAMPLE falls, in both directions: a kick of 0.026 LSB
 as the node steps, then a slope of about 0.01 LSB in 200 ns.
 
 ![droop](img/droop.png)
 
 **Full scale against temperature** (fs, tt, trim 8 picked at 27 C; ext, [R1]), at three supplies.
+This plot is of the earlier design (one cascode and switch pair a unit, the earlier S/H); [CI]
+gives -3.05% at -40 C and +2.80% at 85 C at tt on this design, against -3.15% and +2.66% there.
 
 ![fs_temp](img/fs_temp.png)
 
@@ -177,18 +185,18 @@ Normal mode (TEST_EN = 0), one 200 ns update at 5 MHz:
 - SAMPLE_IN falls at the start of the update: the switch opens and VHOLD holds the last code.
 - CODE_IN changes no sooner than 5 ns later; the DAC node settles while SAMPLE_IN is low, 100 ns.
 - SAMPLE_IN is high for the last 100 ns: C_H tracks the settled node. At the end of the sample
-  phase VHOLD is within 0.5 LSB of its final value at ss_cold (0.36 LSB, [R2], ext).
+  phase VHOLD is within 0.5 LSB of its final value at ss_cold (0.05 LSB, [CI], ext; 0.27 LSB at ss, 85 C, 1.62 V).
 - The comparator should decide during the next hold phase: VHOLD then moves by less than
-  0.03 LSB over 200 ns ([R3], ext). The benches read the held level 95 ns into the hold.
-- Logic delays (ctrl_smoke, [R7], the logic as kit-cell transistors, from the pin behind its
+  0.03 LSB over 200 ns ([CI], ext). The benches read the held level 95 ns into the hold.
+- Logic delays (ctrl_smoke, [CI], the logic as kit-cell transistors, from the pin behind its
   1 kOhm to the output, at half supply): CODE_IN to D 0.15-0.34 ns,
   SAMPLE_IN to PHI 0.22-0.46 ns, TEST_EN to MUXEN 0.12-0.27 ns (ff_hot to ss_cold), so the
   pins' timing reaches the analog blocks unchanged to within half a nanosecond.
 
 Test mode (TEST_EN = 1): PHI = 1 (switch closed), MUXEN = 1 (ATEST on), and the code is a counter
 that RST_N clears and that steps on each rising TCLK edge (0, 1, ..., 255, then 0 again);
-TCLK to D 0.38-0.90 ns ([R7]). At <= 500 kHz each code stands at least 1 us, enough for the pad's
-12 pF behind the DAC node and the mux (R_on <= 2.8 kOhm, [R4]) to settle: the whole bench reads
+TCLK to D 0.38-0.90 ns ([CI]). At <= 500 kHz each code stands at least 1 us, enough for the pad's
+12 pF behind the DAC node and the mux (R_on <= 2.8 kOhm, [CI]) to settle: the whole bench reads
 ATEST after 2.5 us. With TEST_EN = 0 the counter holds.
 
 ## Electrical characteristics
@@ -199,59 +207,69 @@ Over the corners and fixed-seed mismatch where the row asks for it, after trim u
 
 ### Specification rows
 
-[CI] is the CI run of commit 1d75cce (runs/ci.md): every row at the corners and on the mismatch
-dies it names, as signoff's table printed them. The circuits of that commit are those of this page.
+[CI] is the CI run of commit 78ba96c (runs/ci.md): every row at the corners and on the mismatch
+dies it names, as signoff's table printed them. The circuits of that commit are those of this page
+(the per-bit array drawn, the S/H with its feed MiM); only tdac_array is drawn, so "ext" is the
+array's extraction with every other block as its schematic.
 
 | Row | Conditions | Min | Typ | Max | Limit | View, run |
 |---|---|---|---|---|---|---|
-| DNL (dnl) | static sweep, 256 codes, 30 fixed-seed dies at each corner and the nominal die, trimmed | 0.052 | | 0.373 (ss_cold, sample 19) | <= 0.8 LSB | ext, [CI] |
-| DNL, stretch (dnl_stretch) | same runs | | | 0.373 | <= 0.5 LSB | ext, [CI] |
-| INL, endpoint (inl) | same runs | 0.072 | | 0.227 (ss_cold, sample 4) | <= 1.0 LSB | ext, [CI] |
-| DNL and INL of the model's equations, 1,000 dies a corner (no row) | unit spread from 12 block dies a corner | DNL mean 0.142 (ff_hot) | DNL 0.157, INL 0.135 (tt) | DNL 0.658, INL 0.358 (ss_cold) | | model, runs/model_mc.md |
-| Full-scale error of the held level after trim (fs_err) | 27 C; tt, ss, ff at 1.62, 1.80, 1.98 V | -1.009 (ff, 1.62 V) | -0.48 | -0.456 | +/-1.5% | ext, [CI] |
-| Full-scale drift (fs_drift, reported) | -40 C and 85 C, trim picked at 27 C | -3.55 (ff, -40 C) | -3.15 / +2.66 | +2.66 (tt, 85 C) | reported | ext, [CI] |
-| Settling at the end of the sample phase (settle) | 0 -> 255, 255 -> 0, to and from 228; ss_cold | | | 0.361 | <= 0.5 LSB | ext, [CI] |
+| DNL (dnl) | static sweep, 256 codes, 30 fixed-seed dies at each corner and the nominal die, trimmed | 0.037 | | 0.337 (ss_cold, sample 19) | <= 0.8 LSB | ext, [CI] |
+| DNL, stretch (dnl_stretch) | same runs | | | 0.337 | <= 0.5 LSB | ext, [CI] |
+| INL, endpoint (inl) | same runs | 0.062 | | 0.226 (ss_cold, sample 28) | <= 1.0 LSB | ext, [CI] |
+| DNL and INL of the model's equations, 1,000 dies a corner (no row) | unit spread from 12 block dies a corner, the earlier array | DNL mean 0.142 (ff_hot) | DNL 0.157, INL 0.135 (tt) | DNL 0.658, INL 0.358 (ss_cold) | | model, runs/model_mc.md (not re-run on the per-bit array) |
+| Full-scale error of the held level after trim (fs_err) | 27 C; tt, ss, ff at 1.62, 1.80, 1.98 V | -0.841 (ff, 1.62 V) | -0.37 | -0.359 | +/-1.5% | ext, [CI] |
+| Full-scale drift (fs_drift, reported) | -40 C and 85 C, trim picked at 27 C | -3.45 (ff, -40 C) | -3.05 / +2.80 | +2.80 (tt, 85 C) | reported | ext, [CI] |
+| Settling at the end of the sample phase (settle) | 0 -> 255, 255 -> 0, to and from 228; ss_cold | | | 0.049 | <= 0.5 LSB | ext, [CI] |
 | Hold droop over 200 ns (droop) | node steps full scale both ways; ff_hot | | | 0.026 | <= 0.25 LSB | ext, [CI] |
-| Power at 5 MHz, reference branch included (power) | tt | | 290.6 | | <= 470 uW | ext, [CI] |
-| Power at the other corners (no row) | ss_cold / ff_hot | 238.1 | | 358.7 | | ext, [R5] |
-| Held level off the endpoint line, whole circuit (main_typ) | full-scale, major-carry and 1-LSB steps; tt | | 0.177 | | <= 0.5 LSB | ext, [CI] |
-| Same, every corner (main_corners) | tt, ss_cold, ff_hot | 0.177 | | 0.357 (ff_hot) | <= 1.0 LSB | ext, [CI] |
-| Model against transistors (model) | held level, every code, tt | | | 0.103 (code 35) | <= 0.25 LSB | model against ext, [CI] |
+| Power at 5 MHz, reference branch included (power) | tt | | 276.9 | | <= 470 uW | ext, [CI] |
+| Power at the other corners (no row) | ss_cold / ff_hot | 227.0 | | 342.0 | | ext, [CI] (bench whole) |
+| Held level off the endpoint line, whole circuit (main_typ) | full-scale, major-carry and 1-LSB steps; tt | | 0.071 | | <= 0.5 LSB | ext, [CI] |
+| Same, every corner (main_corners) | tt, ss_cold, ff_hot | 0.070 | | 0.162 (ff_hot) | <= 1.0 LSB | ext, [CI] |
+| Model against transistors (model) | held level, every code, tt | | | 0.021 | <= 0.25 LSB | model against ext, [CI] |
 | Logic bench: failed checks (logic_failures) | self-checking bench around the model | | 0 | | 0 | RTL, [CI] |
 | Logic bench: checks made (logic_checks) | every code stepped, wrap, reset, stray TCLK | | 1213 | | >= 256 | RTL, [CI] |
 | Reset test: outputs unknown after reset (logic_reset) | Icarus, each output alone | | 0 | | 0 | RTL, [CI] |
 | Setup slack of the routed logic (flow_setup) | slow (ss, -40 C, 1.60 V) and fast Liberty corners, 5% derate, 20 ns clock | 0.12 | | | >= 0 ns | routed, [CI] |
 | Hold slack of the routed logic (flow_hold) | same | 0.12 | | | >= 0 ns | routed, [CI] |
 | Violations left by the router (flow_route) | one routed layout | | 0 | | 0 | routed, [CI] |
-| DNL of the drawn array alone (array_dnl, tdac_array.toml) | through tdac_drv, no mismatch; tt, ss_cold, ff_hot | 0.0004 | | 0.0011 (ff_hot) | <= 0.8 LSB | ext, [CI] |
+| DNL of the drawn array alone (array_dnl, tdac_array.toml) | through tdac_drv, no mismatch; tt, ss_cold, ff_hot | 0.0004 | | 0.0018 (ff_hot) | <= 0.8 LSB | ext, [CI] |
 
 ### The project's rows
 
 | Row | Conditions | Min | Typ | Max | Limit | View, run |
 |---|---|---|---|---|---|---|
-| Trim gain g(0) (trim_span_low) | 10 fixed-seed dies, tt | 0.8134 | | 0.8220, **unmet** on 3 of 10 (listed) | <= 0.82 | ext, [R9] |
-| Trim gain g(15) (trim_span_high) | same | 1.1723, **unmet** on 3 of 10 (listed) | | 1.1867 | >= 1.18 | ext, [R9] |
-| Largest trim step (trim_step) | same | 2.484 | | 2.573, **unmet** on 9 of 10 (listed) | <= 2.5% | ext, [R9] |
-| trim.py's prediction of each trim level (trim_prediction) | same | 0.032 | | 0.085 | <= 0.25% | ext, [R9] |
-| Full scale after trim, IREF 0.85-1.15 x 10 uA (fs_iref_scan) | 63 points, 27 C, 1.80 V, tt | -1.180 (IREF x 0.858, trim 14) | | +0.832 | abs <= 1.5% | ext, [R8] |
-| ATEST-to-held offset, fresh against tools/atest_offset.toml (atest_offset_record) | tt, trim 8 | | 0.04 | | <= 50 uV | ext, [R4] |
-| MSB cascode Vsd - Vdsat, trimmed (headroom_hot_lowv) | ss, 85 C, 1.62 V, load high | | | 0.094 | >= 0.06 V | sch array, [R4] |
-| Same at the tester's reading (headroom_tester) | 27 C, 1.80 V, trim 8, ss, load high | | | 0.208 | >= 0.06 V | sch array, [R4] |
-| Settling at the hot crossing (settle_hot_lowv) | ss, 85 C, 1.62 V, load high | | | 0.816, **unmet** (listed in signoff/pending) | <= 0.5 LSB | ext, [R2], [CI] |
-| S/H R_on, 0-1.05 V (sh_ron) | ss_cold | | | 3.86 (at 0.90 V) | <= 5 kOhm | sch, [R4] |
-| S/H leakage into VHOLD, 1 V across (sh_leak) | ff_hot | | | 0.106 | <= 1 nA | sch, [R4] |
-| S/H pedestal, 0-1 V (sh_pedestal) | tt, the block alone | | 0.102 | | <= 0.5 mV | sch, [R4] |
-| Mux R_on, 0-1.05 V (mux_ron) | ss_cold (tt 0.85, ff_hot 0.49) | 0.49 | 0.85 | 2.78 | <= 5 kOhm | sch, [R4] |
-| Mux off capacitance on IOUT (mux_cin) | three corners | 4.18 | 4.56 | 4.92 | <= 20 fF | sch, [R4] |
-| Mux off leakage, 1 V across (mux_leak) | ff_hot | | | 0.101 | <= 1 nA | sch, [R4] |
-| Logic as transistors: output bits off their level (ctrl_smoke) | normal and test mode, three corners | | 0 | | 0 | sch, [R7] |
-| Sweep against operating points (sweep_static) | codes 0, 127, 128, 255, tt | | 0.77 | | <= 195 uV | ext, [CI] |
+| Trim gain g(0) (trim_span_low) | 10 fixed-seed dies, tt | 0.8138 | | 0.8213, **unmet** on 4 of 10 (listed) | <= 0.82 | ext, [CI] |
+| Trim gain g(15) (trim_span_high) | same | 1.1743, **unmet** on 4 of 10 (listed) | | 1.1852 | >= 1.18 | ext, [CI] |
+| Largest trim step (trim_step) | same | 2.482 | | 2.573, **unmet** on 9 of 10 (listed) | <= 2.5% | ext, [CI] |
+| trim.py's prediction of each trim level (trim_prediction) | same | 0.031 | | 0.089 | <= 0.25% | ext, [CI] |
+| Full scale after trim, IREF 0.85-1.15 x 10 uA (fs_iref_scan) | 63 points, 27 C, 1.80 V, tt | -1.027 (IREF x 0.923, trim 11) | | +0.936 | abs <= 1.5% | ext, [CI] |
+| ATEST-to-held offset, fresh against tools/atest_offset.toml (atest_offset_record) | tt, trim 8 | | 0.016 | | <= 50 uV | ext, [CI] |
+| Bit 7's cascode Vsd - Vdsat, trimmed (headroom_hot_lowv) | ss, 85 C, 1.62 V, load high | | | 0.086 | >= 0.06 V | sch array, [CI] |
+| Same at the tester's reading (headroom_tester) | 27 C, 1.80 V, trim 8, ss, load high | | | 0.200 | >= 0.06 V | sch array, [CI] |
+| Settling at the hot crossing (settle_hot_lowv) | ss, 85 C, 1.62 V, load high | | | 0.274 | <= 0.5 LSB | ext, [CI] |
+| DAC node capacitance with the S/H's feed MiM, codes 0 / 128 / 255 (no row; settle prints it) | ss_cold / ss, 85 C, 1.62 V | 0.43 / 0.44 / 0.84 | | 0.43 / 0.48 / 1.03 | | ext, [CI] |
+| S/H R_on, 0-1.05 V (sh_ron) | ss_cold | | | 4.30 (at 0.85 V) | <= 5 kOhm | sch, [CI] |
+| S/H leakage into VHOLD, 1 V across (sh_leak) | ff_hot | | | 0.106 | <= 1 nA | sch, [CI] |
+| S/H pedestal on the DAC node, 0-1 V (sh_pedestal) | the core, eleven levels; ss_cold, tt, ff_hot | 0.079 (ss_cold) | 0.157 | 0.206 (ff_hot) | <= 0.5 mV | ext, [CI] |
+| Bow of the pedestal over 0-1 V, and at code 0 (no row; sh_pedestal prints them) | ff_hot | | | bow 0.218, code 0 -0.002 | | ext, [CI] |
+| A receiver's latch on VHOLD (kick) | two StrongARM latches (4 um input pairs), 201 MHz, clock on against off; ss_cold, tt, ff_hot | 1.33 (ss_cold) | 1.82 | 2.87 (ff_hot), **unmet** (listed) | <= 0.25 LSB | ext, [CI] |
+| Mux R_on, 0-1.05 V (mux_ron) | ss_cold (tt 0.85, ff_hot 0.49) | 0.49 | 0.85 | 2.78 | <= 5 kOhm | sch, [CI] |
+| Mux off capacitance on IOUT (mux_cin) | three corners | 4.18 | 4.56 | 4.92 | <= 20 fF | sch, [CI] |
+| Mux off leakage, 1 V across (mux_leak) | ff_hot | | | 0.101 | <= 1 nA | sch, [CI] |
+| Logic as transistors: output bits off their level (ctrl_smoke) | normal and test mode, three corners | | 0 | | 0 | sch, [CI] |
+| Sweep against operating points (sweep_static) | codes 0, 127, 128, 255, tt | | 0.92 | | <= 195 uV | ext, [CI] |
 
-Also measured, no row: full scale over supply at 27 C, 1.62 to 1.98 V: +0.088% (tt), +0.121% (ss),
-+0.082% (ff) of the held level ([R4], ext). The architecture's budget for it is 0.1%: at ss the
-held level misses it by 0.02%, where the bias deck (the reference and the array's operating point
-alone, schematic) gave 0.055% on the first cut; the difference, the S/H and the held level's
-dependence on supply, is not traced here.
+Also measured, no row: full scale over supply at 27 C, 1.62 to 1.98 V, after trim: +0.043% (tt),
++0.045% (ss), +0.053% (ff) of full scale ([CI], ext; the architecture's budget is 0.1%).
+
+**The receiver's comparator.** VHOLD is a held node of ~0.29 pF (ff_hot; 0.34 pF typical, 0.39 pF
+ss_cold, bench kick's figure). For the held level to move by no more than 0.25 LSB (~1 mV), the
+receiver's comparator may put back at most 0.25 fC on VHOLD per decision. A StrongARM latch with
+4 um input pairs connected straight to VHOLD puts 3.2-5.6 fC and moves it by 1.3-2.9 LSB ([CI],
+ext; runs/kick.md), so the receiver must buffer VHOLD (a preamplifier or a source follower) before
+its latch. A larger C_H does not close this: 0.82 pF still leaves 1.1 LSB and misses settling by
+nine times its limit (runs/kick.md, attempt 3).
 
 ## Offsets and errors before and after trim
 
@@ -260,18 +278,18 @@ corrects full-scale (gain) error, and leaves the code-0 level, DNL and endpoint 
 
 | Error | Before trim | After trim | View, run |
 |---|---|---|---|
-| Full-scale error of the held level, 27 C, 1.80 V | ATEST at code 255, trim 8: 0.8537 V (ff_hot's process and load), 0.9923 V (tt), 1.1199 V (ss_cold's); less the 1.04 mV ATEST-to-held offset that is -14.3%, -0.48%, +12.3% | -0.95% (ff, trim 14), -0.48% (tt, trim 8), -0.63% (ss, trim 3); -1.01 to -0.46% over supply | ext, [R4] |
-| Full-scale error across the load's spread (IREF 0.85-1.15 x 10 uA standing in for it), 27 C, 1.80 V | about -15% to +15% (full scale follows IREF) | -1.18% to +0.83% | ext, [R8] |
-| Full-scale error at -40 C and 85 C | (the same gain error plus the drift below) | -3.55 to -3.15% at -40 C, +2.20 to +2.66% at 85 C | ext, [R1], [R4] |
-| Code-0 level (zero offset) of the held level | -0.33 to -0.41 mV (tt), -0.53 to -0.59 mV (ss_cold), -0.59 to -0.69 mV (ff_hot): -0.09 to -0.18 LSB | the same: the trim does not move it | ext, [R5]: VHOLD in whole.txt at the bench's own read times (95 ns into each hold) at the five code-0 updates before the last; no bench prints it as a figure yet |
-| ATEST-to-held offset at code 255 (ATEST DC minus VHOLD 95 ns into the hold) | 1.041 mV (tt, trim 8); it is the typical die's, a design figure | tools/trim.py subtracts the same 1.041 mV on every die (tools/atest_offset.toml); what a die differs from it by is in the fs_err figures above | ext, [R4] |
-| S/H pedestal (the block alone) | 0.102 mV worst over 0-1 V | not trimmed; in the held levels above | sch, [R4] |
-| DNL, endpoint INL | | not trimmed; every sweep measures a trimmed die (above) | sch |
-| Held level off the endpoint line (whole) | | 0.177-0.357 LSB; the line takes out gain and zero offset | ext, [R5] |
+| Full-scale error of the held level, 27 C, 1.80 V | ATEST at code 255, trim 8: 0.8537 V (ff_hot's process and load), 0.9923 V (tt), 1.1199 V (ss_cold's); with the -0.14 mV ATEST-to-held offset that is -14.3%, -0.37%, +12.4% | -0.79% (ff, trim 14), -0.37% (tt, trim 8), -0.50% (ss, trim 3); -0.84 to -0.36% over supply | ext, [CI] |
+| Full-scale error across the load's spread (IREF 0.85-1.15 x 10 uA standing in for it), 27 C, 1.80 V | about -15% to +15% (full scale follows IREF) | -1.03% to +0.94% | ext, [CI] |
+| Full-scale error at -40 C and 85 C | (the same gain error plus the drift below) | -3.45 to -3.05% at -40 C, +2.36 to +2.80% at 85 C | ext, [CI] |
+| Code-0 level (zero offset) of the held level | +0.02 to +0.13 mV at tt, ss_cold and ff_hot (-0.03 mV once at ff_hot): under 0.035 LSB | the same: the trim does not move it | ext, [CI]: VHOLD in whole.txt at the bench's read times (95 ns into each hold) at its five code-0 updates |
+| ATEST-to-held offset at code 255 (ATEST DC minus VHOLD 95 ns into the hold) | -0.137 mV (tt, trim 8); it is the typical die's, a design figure | tools/trim.py subtracts the same -0.137 mV on every die (tools/atest_offset.toml); what a die differs from it by is in the fs_err figures above | ext, [CI] |
+| S/H pedestal on the DAC node | 0.08-0.21 mV worst over 0-1 V at the three corners | not trimmed; in the held levels above | ext, [CI] |
+| DNL, endpoint INL | | not trimmed; every sweep measures a trimmed die (above) | ext, [CI] |
+| Held level off the endpoint line (whole) | | 0.070-0.162 LSB; the line takes out gain and zero offset | ext, [CI] |
 
-The code-0 held levels from the whole bench (-0.3 to -0.7 mV) are larger than the S/H deck's
-pedestal (0.10 mV at tt). They are read with the drivers, the logic and the comparator pair in
-place and the DAC node stepping 5 ns after the switch opens; the difference is not traced here.
+The code-0 held level is what the S/H's pedestal at 0 V (under 0.04 mV now: sh_pedestal's
+ped_code0_mv), the comparator pair's gate (+0.02 to +0.09 mV while the pair's nodes settle after
+VHOLD falls) and the sample phase's residue leave (doc/failures.md, item 47; runs/pedestal.md).
 
 ## Full scale over temperature, and a tracking reference
 
@@ -282,9 +300,8 @@ The held level at code 255 is, to first order,
 with a the mirror's ratio and g(k) the trim's gain. With IREF a fixed 10 uA, V_FS follows R_L:
 the trim at 27 C takes out R_L's process spread, and what is left over temperature is R_L's
 temperature coefficient (res_high_po) and the mirror's drift. Measured at tt with the 27 C trim
-([R1], ext): -3.15% at -40 C and +2.66% at 85 C, about +0.046%/K, the same at every supply to
-within 0.1%; at ss_cold's and ff_hot's process and load -3.34 to -3.55% at -40 C and +2.20 to
-+2.37% at 85 C ([R4]). The plot is [fs_temp.png](img/fs_temp.png).
+([CI], ext): -3.05% at -40 C and +2.80% at 85 C, about +0.047%/K; at ss_cold's and ff_hot's
+process and load -3.20 to -3.45% at -40 C and +2.36 to +2.60% at 85 C ([CI]). The plot is [fs_temp.png](img/fs_temp.png).
 
 A reference current made as a bandgap voltage over a resistor of the same res_high_po,
 
@@ -308,7 +325,7 @@ The tester trims each die once, at 27 C and VDD = 1.80 V, with IREF at its 10 uA
 3. Give 255 TCLK rising edges (<= 500 kHz): the code is 255.
 4. Wait at least 2.5 us for the pad, then read ATEST as DC: V8.
 5. `python3 tools/trim.py V8` prints the trim code k (0..15). It predicts the held level at each
-   code as V(k) = V8 * g(k)/g(8) - 1.041 mV, with g(k)/g(8) = (74 + k)/(90 - k), and picks the k
+   code as V(k) = V8 * g(k)/g(8) + 0.137 mV, with g(k)/g(8) = (74 + k)/(90 - k), and picks the k
    nearest 255/256 V. A reading that is not a positive number, or that no code brings within half
    a step of the target (a die outside the trim range: reject it), exits 2 with the reason.
 6. Program TRIM[3:0] = k in the platform's trim register or fuses; TEST_EN = 0 for normal use.
@@ -331,23 +348,11 @@ with IREF at 10 uA there is one operating point. A change that adds either needs
 
 ## Runs behind the figures
 
-Made on 2026-12-22 on the files of commit 5b1399f (the circuits of this page), `signoff sim`,
-two ngspice runs at a time, no mismatch unless said. "ext": tdac_array from its extraction, the
-other blocks schematic; "sch": schematic.
-
-| Run | Command (`signoff sim signoff/tdac.toml ...`) | Folder | What it gave |
+| Run | Command | Folder | What it gave |
 |---|---|---|---|
-| [R1] | `fs --corner tt --samples 0 --at temp=-40,-10,27,55,85 -j 2` | build/plots/fs_temp | fs_err_pct at five temperatures and three supplies, trim 8 (ext) |
-| [R2] | `settle --corner ss_cold --samples 0` | build/plots/settle | err_lsb 0.361 at ss_cold, 0.816 at ss_cold moved to 85 C, trim 3 (ext) |
-| [R3] | `droop --corner ff_hot --samples 0` | build/plots/droop | droop_lsb 0.026 (up 0.026, down 0.019), trim 14 (ext) |
-| [R4] | `sh_ron sh_leak sh_pedestal mux_ron bias headroom atest_offset fs --samples 0 -j 2` | build/plots/rows | the rows' corners: fs at three corners, three supplies and -40/85 C; S/H, mux, headroom, ATEST offset (bias failed: see below) |
-| [R5] | `whole --samples 0 -j 2` | build/plots/whole | track_err_lsb, power_uw at tt, ss_cold, ff_hot (logic as kit-cell transistors, ext) |
-| [R6] | `sweep --corner ss_cold --samples 4 -j 2` | build/plots/sweep | four fixed-seed dies and the nominal die at ss_cold (sch array) |
-| [R7] | `ctrl_smoke --samples 0 -j 2` | build/plots/ctrl_smoke | errors 0 and the logic's delays at three corners |
-| [R8] | `fs_scan --samples 0 -j 2` | build/plots/fs_scan | 63 IREF points in three parts: fs_err -1.180 to +0.832%, worst abs 1.180% at IREF x 0.858, trim 14 (ext) |
-| [CI] | `CI=true bash .ci/run` in a fresh clone of commit 1d75cce, empty HOME, 8 cores (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed) |
-| [R9] | `trim -j 2` | build/plots/trim | 10 fixed-seed dies at tt (the rows' samples): g(0) 0.8134-0.8220, g(15) 1.1723-1.1867, largest step 2.484-2.573%, prediction 0.032-0.085% (ext) |
+| [CI] | `CI=true bash .ci/run` in a fresh clone of commit 78ba96c, shared/ beside it, empty HOME, 8 cores, 2026-12-23 (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed); the plots dnl_inl.png, settle.png and droop.png from its sweep, settle and droop folders (doc/plots.md) |
+| [R1] | `signoff sim signoff/tdac.toml fs --corner tt --samples 0 --at temp=-40,-10,27,55,85 -j 2`, 2026-12-22, on the files of commit 5b1399f (the earlier design) | build/plots/fs_temp | fs_err_pct at five temperatures and three supplies, trim 8 (ext): fs_temp.png |
 
-The bias deck (benches/bias.sp, no row) did not run in [R4]: it reads device names inside the
-array (@m.xarr...), which the extracted array does not have; it runs in
-crossings/tdac_crossings.toml, where the array is its schematic.
+The bias deck (benches/bias.sp, no row) reads device names inside the array (@m.xarr...), which
+the extracted array does not have; it runs in crossings/tdac_crossings.toml, where the array is
+its schematic.

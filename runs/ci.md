@@ -64,3 +64,34 @@ step was rejected, but 2-3 times the iterations where one was).
 b346b9e changes how benches/sweep.py builds its drivers circuit (through tdac_bench.circuit's
 drives; the netlists are byte-identical) and documents. Three runs of the same circuits and
 methods: 145, 154 and 149 core-minutes, 21-23 minutes (signoff/pending: ci-time).
+| 2026-12-23 | 78ba96c | a fresh clone, shared/ beside it, empty HOME, `CI=true bash .ci/run` under GNU time, 8 cores, nothing else running | 1876 s (31.3 min); 12,168 s of CPU (user 12,019 + system 149): 203 core-minutes; peak memory 11.0 GB in use on the machine (`free` every 5 s; 0.44 GB before), 0.93 GB the largest single process | exit 0. tdac.toml SIGNOFF OPEN: spec 29 of 33 met (open: trim_span_low, trim_span_high, trim_step, kick: signoff/pending); faults 3 of 3 caught. tdac_array.toml SIGNOFF PASS (DRC, LVS, pex, array_dnl 0.0018 LSB, drain_to_dump caught) |
+
+The run of 78ba96c is the first on the per-bit array (drawn anew), the S/H with its feed MiM and
+the kick and pedestal benches (this session's commits 29c64c5..78ba96c). The commits after it
+change documents and records only. Every run of it, from the run folders' file times (minutes of
+one run; the runs overlap, eight at a time; the model bench runs 8 processes of its own):
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| sweep | 91 (30 dies at each corner and the nominal one) | 0.82-1.56 | 95.3 |
+| fs_scan | 3 | 5.3-5.5 | 16.1 |
+| kick | 3 | 4.2-5.4 | 14.8 |
+| whole | 3 | 4.5-5.0 | 14.3 |
+| trim | 10 | 0.65-1.10 | 8.2 |
+| model (8 segments and the parameters, side by side) | 1 | 6.9 wall | 6.9 wall, ~30 of CPU |
+| sh_pedestal | 3 | 1.7-2.0 | 5.4 |
+| fs | 15 | 0.26-0.50 | 4.7 |
+| flow | 1 | 3.5 | 3.5 |
+| ctrl_smoke | 3 | 0.9-1.0 | 2.9 |
+| logic | 1 | 2.5 | 2.5 |
+| settle | 2 | 0.85-1.26 | 2.1 |
+| droop | 1 | 1.3 | 1.3 |
+| atest_offset, headroom, sh_ron, sh_leak, mux_ron | 7 | 0.01-0.40 | 0.6 |
+| tdac.toml's faults (droop at three corners, the logic bench, the model bench) | 3 | | 4.6 wall |
+| tdac_array.toml (DRC, LVS, pex, array_sweep at three corners, drain_to_dump) | 1 | | ~4 wall |
+
+Against the budget: the wall time is 1.3 minutes over 30 on 8 cores, and 203 core-minutes is over
+the 120 that the architecture now gives where the sweep at tt alone takes ~36 s (on this machine
+the same day it took 38 s: 203 x 36 / 38 = 192 core-minutes); on 2 cores of this speed CI would
+need ~100 minutes, inside CI's 120. The runs this session added: kick 14.8 and sh_pedestal 5.4
+minutes (the core in place of a 2-second deck). signoff/pending: ci-time.
