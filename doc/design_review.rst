@@ -227,8 +227,8 @@ other blocks as schematics (only the array is drawn).
      - every target that simulates builds the logic and every drawn block's layout first
        (Makefile); tests/test_make.py dry-runs each target from the tracked files alone;
        ``make`` in a fresh clone with an empty HOME
-     - ``make`` in a fresh clone of 4041130, empty HOME: exit 0 in 2 min 49 s, main_typ 0.071 LSB
-       (drawn, sim); test_make passes (CI). Met
+     - ``make`` in a fresh clone of 78ba96c (the commit CI ran), empty HOME: exit 0 in 2 min 15 s,
+       main_typ 0.071 LSB (drawn, sim); test_make passes (CI). Met
    * - T
      - the pedestal measured on a node the chip does not have
      - bench sh_pedestal now the core itself (the tester's trim replayed, eleven levels over

@@ -209,18 +209,24 @@ def fingers(d, x0, yb, w, length, nets, via_y, flip=False):
     return strips, gates
 
 
-def ntap(d, y, xa, xb, x_vdd):
-    """An n-tap strip from xa to xb at y, on li and a metal-1 rail out to the VDD collector."""
+def tap_strip(d, y, xa, xb, implant, x_rail):
+    """A tap strip from xa to xb at y (implant nsdm: an n-tap; psdm: a p-tap), on li and a
+    metal-1 rail out to the metal-2 line at x_rail."""
     b = d.box
     b("tap", xa, y - 0.205, xb, y + 0.205)
-    b("nsdm", xa - 0.125, y - 0.33, xb + 0.125, y + 0.33)
+    b(implant, xa - 0.125, y - 0.33, xb + 0.125, y + 0.33)
     b("li", xa, y - 0.165, xb, y + 0.165)
     for k in range(int((xb - xa - 0.4) / 0.48) + 1):
         d.sq("licon", xa + 0.285 + 0.48 * k, y, 0.17)
     for k in range(int((xb - xa - 0.4) / 0.96) + 1):
         d.sq("mcon", xa + 0.285 + 0.96 * k, y, 0.17)
-    b("m1", xa, y - 0.15, x_vdd + 0.25, y + 0.15)
-    d.sq("via", x_vdd, y, 0.15)
+    b("m1", xa, y - 0.15, x_rail + 0.25, y + 0.15)
+    d.sq("via", x_rail, y, 0.15)
+
+
+def ntap(d, y, xa, xb, x_vdd):
+    """An n-tap strip out to the VDD collector."""
+    tap_strip(d, y, xa, xb, "nsdm", x_vdd)
 
 
 def via2(d, x, y):
@@ -393,15 +399,7 @@ def build():
     ntap(d, y_ntap_low, X_CELLS, x_cells_end, coll["VDD"])
     b("m2", coll["VDD"] - 0.15, y_ntap_low - 0.3, coll["VDD"] + 0.15, top_y)
     d.text("m2lbl", "VDD", coll["VDD"], y_ntap_low)
-    b("tap", X_CELLS, y_ptap - 0.205, x_cells_end, y_ptap + 0.205)
-    b("psdm", X_CELLS - 0.125, y_ptap - 0.33, x_cells_end + 0.125, y_ptap + 0.33)
-    b("li", X_CELLS, y_ptap - 0.165, x_cells_end, y_ptap + 0.165)
-    for k in range(int((x_cells_end - X_CELLS - 0.4) / 0.48) + 1):
-        d.sq("licon", X_CELLS + 0.285 + 0.48 * k, y_ptap, 0.17)
-    for k in range(int((x_cells_end - X_CELLS - 0.4) / 0.96) + 1):
-        d.sq("mcon", X_CELLS + 0.285 + 0.96 * k, y_ptap, 0.17)
-    b("m1", X_CELLS, y_ptap - 0.15, x_vss + 0.25, y_ptap + 0.15)
-    d.sq("via", x_vss, y_ptap, 0.15)
+    tap_strip(d, y_ptap, X_CELLS, x_cells_end, "psdm", x_vss)
     d.sq("m2", x_vss, y_ptap, 0.38)
     via2(d, x_vss, y_ptap)
 
