@@ -95,3 +95,9 @@ the 120 that the architecture now gives where the sweep at tt alone takes ~36 s 
 the same day it took 38 s: 203 x 36 / 38 = 192 core-minutes); on 2 cores of this speed CI would
 need ~100 minutes, inside CI's 120. The runs this session added: kick 14.8 and sh_pedestal 5.4
 minutes (the core in place of a 2-second deck). signoff/pending: ci-time.
+
+After the run of 78ba96c: `make` in a fresh clone of 78ba96c with an empty HOME, exit 0 in
+2 min 15 s (main_typ 0.071 LSB). The last code commit (the tap strips drawn by one helper in
+layout/tdac_array.py, the same shapes layer by layer, and the fault's hunk header) was checked by
+`signoff run signoff/tdac_array.toml` alone (SIGNOFF PASS: DRC, LVS, pex, array_dnl,
+drain_to_dump caught) and pytest (167 passed); the whole of CI was not run again on it.
