@@ -49,8 +49,9 @@ XDP OUT DN OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.35 ad=1.131 as=1.131 pd
 * Settling sets the top: the sample phase recovers with tau ~ R_L (C_node + C_M + C_H), and at
 * ss, 85 C, 1.62 V the residue is 0.28 LSB with 12.5 um, 0.45 with 13.5 um (settle, drawn
 * array); the pedestal the bottom (0.72 mV at 1 V at ff_hot with 12 um and 4 um dummies: the
-* 1 kOhm hides the node for less time). Droop (0.11 nA: 0.03 LSB over 200 ns at cap low), the
-* latch's kick and kT/C (114 uV rms) lie below.
+* 1 kOhm hides the node for less time). Droop (0.11 nA: 0.03 LSB over 200 ns at cap low) and
+* kT/C (114 uV rms) lie below; a receiver's latch straight on OUT does not (1.3-2.9 LSB for a
+* StrongARM with 4 um pairs, bench kick): its kick-back is limited in the datasheet instead.
 XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 * C_M: the same MiM as C_H, so the channel charge splits in half at any edge speed. XRI: 1 kOhm
 * (res_high_po, 278 Ohm of ends + 230 Ohm/um) hides the DAC node (0.1-1 pF) from M for the
