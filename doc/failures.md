@@ -409,3 +409,12 @@ said), its cause, and the fix. Newest last.
     every code range tried (codes 0-7: over 250 s -> 26 s; 96-103: 256 -> 43 s) and moved the
     held levels by at most 8 uV (0.002 LSB). The model bench now takes 3 min 54 s (8 processes).
     Not traced to a circuit cause.
+51. **Open: a receiver's latch kicks VHOLD past its row (finding J).** Bench kick puts two
+    StrongARM latches (4 um input pairs, 201 MHz) on VHOLD: 1.82 / 1.33 / 2.87 LSB at tt /
+    ss_cold / ff_hot against 0.25 (CI of 78ba96c). Cause: each decision puts 3.2-5.6 fC on
+    VHOLD, and about half of q/C stays; 0.25 LSB would need ~3.4 pF on VHOLD, while settling
+    allows ~0.3 pF (item 46). Attempts: C_H 0.46 pF (0.85-1.82 LSB), 0.32 pF (as above), 0.82 pF
+    (1.11 LSB at ff_hot, settling 4.46 LSB at the hot crossing). Not mended in tdac: the row is
+    listed, and the datasheet limits a receiver's kick-back to 0.25 fC a decision (a buffer or
+    preamplifier before its latch). The bench's own first-cut failures (a PMOS latch stuck on one
+    answer, RX moved by the kick through 1 kOhm, trtol 25 breaking decisions) are in runs/kick.md.
