@@ -96,3 +96,24 @@ edges and the node's step through the open gate move VHOLD by less than 0.004 mV
 is a spike of -9 to -13 mV that the dummies take back within 1 ns and leaves nothing held. With
 attempt 2 the pedestal at 0 V is below 0.01 mV; the code-0 level is then the comparator's +0.02 to
 +0.07 mV and, on today's array, the sample residue of up to +0.2 mV (settling, above).
+
+## C_H and C_M sized against settling (after the per-bit array landed)
+
+Attempt 2 (15 x 15 um MiMs) met the pedestal but left settle_hot_lowv at 0.691 LSB on the per-bit
+array's schematic. Each line is one `signoff sim` of a copy of signoff/tdac.toml whose tdac_sh
+differs only as said, no mismatch, 2026-12-23; "sch" the per-bit array's schematic, "drawn" its
+extraction (layout at 66d5d75).
+
+| # | tdac_sh | View | sh_pedestal tt / ss_cold / ff_hot (mV) | settle_hot_lowv (LSB) | Kept |
+|---|---|---|---|---|---|
+| 3 | MiMs 12 x 12 um, pfet dummy 4 um | sch | - / - / 0.723 (-0.72 at 1 V) | 0.149 | no: the pedestal at 1 V |
+| 4 | MiMs 13.5 x 13.5 um, pfet dummy 4 um | sch | 0.081 / - / 0.426 | 0.334 | no: ff_hot's margin |
+| 5 | 4 with the pfet dummy 3.8 um | sch | 0.382 / - / 0.394 | | no |
+| 6 | 4 with the pfet dummy 3.9 um | sch | 0.159 / 0.070 / 0.078 | 0.334 (settle at ss_cold 0.050) | led to 7 |
+| 6 | the same | drawn | | 0.446 | no: over the 0.4 LSB aimed at |
+| 7 | MiMs 12.5 x 12.5 um, pfet dummy 3.9 um | drawn | 0.147 / 0.079 / 0.205 | 0.277 (settle at ss_cold 0.049) | yes |
+| 7' | 7 with the pfet dummy 3.85 um | drawn | - / - / 0.103 | | no: tt moves the other way |
+
+Attempt 7 with the rest: sh_ron 4.30 kOhm at 0.85 V (ss_cold), sh_leak 0.106 nA and C on OUT
+0.310 pF (ff_hot), droop 0.026 LSB (ff_hot), all drawn array where the array is listed. CI's run
+of 78ba96c read 0.157 / 0.079 / 0.206 mV and 0.274 LSB (runs/ci.md).
