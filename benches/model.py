@@ -32,9 +32,9 @@ import threading
 
 import numpy as np
 
-from tdac_bench import (ac_point, alter_pwl, circuit, corner, CORE, env, PINS, replay, report,
-                        ROOT, run, Session, set_override, set_trim, SpiceError, T_SETTLE,
-                        transient, update_start, update_waves)
+from tdac_bench import (ac_point, alter_pwl, circuit, code_levels, corner, CORE, env, PINS,
+                        replay, report, ROOT, run, Session, set_override, set_trim, SpiceError,
+                        T_SETTLE, transient, update_start, update_waves)
 from tools import model_fit as mf
 from tools.measure import samples_at
 
@@ -126,12 +126,6 @@ def core_wire_loads():
     if not any(l.split()[1] == "iout" for l in out):
         raise SpiceError(f"no wire load on IOUT found in {CORE[0]}")
     return out
-
-
-def code_levels(code, vdd, **pins):
-    levels = {f"d{k}": vdd * ((code >> k) & 1) for k in range(8)}
-    levels.update({p: vdd * v for p, v in pins.items()})
-    return levels
 
 
 def dc_sweep(s, source, start, stop, step, names, filename):

@@ -12,8 +12,8 @@ After the tester's replay (benches/tdac_bench.py) five updates run at 5 MHz: cod
 phase); its final value is VHOLD at the operating point with that code and the switch closed, in the
 same session, at the run's corner.
 """
-from tdac_bench import (ac_point, report, run, set_override, start, transient, update_start,
-                        update_waves)
+from tdac_bench import (ac_point, code_levels, report, run, set_override, start, transient,
+                        update_start, update_waves)
 from tools.measure import LSB_V, samples_at, settle_err_lsb
 from tools.model_fit import capacitance
 
@@ -26,11 +26,6 @@ PROBE = """Iprobe 0 xcore.iout dc 0 ac 0
 Rsoft vhold vsoft 1e15
 Vsoft vsoft 0 0
 """
-
-
-def code_levels(c, vdd, **pins):
-    return {**{f"d{b}": vdd * ((c >> b) & 1) for b in range(8)},
-            **{p: vdd * v for p, v in pins.items()}}
 
 
 def main():
@@ -47,9 +42,11 @@ def main():
         s.cmd("alter rsoft = 1e9")
         cnode = {}
         for c in (0, 128, 255):
-            set_override(s, code_levels(c, vdd, phi=1))
-            s.cmd("op")
-            s.alter_dc("vsoft", s.value("v(vhold)"))
+            if c not in final:          # VHOLD's level with the switch closed at that code
+                set_override(s, code_levels(c, vdd, phi=1))
+                s.cmd("op")
+                final[c] = s.value("v(vhold)")
+            s.alter_dc("vsoft", final[c])
             set_override(s, code_levels(c, vdd))
             cnode[c] = capacitance(ac_point(s, F_C, ["v(xcore.iout)"])[0], F_C)
     finally:

@@ -160,6 +160,13 @@ def set_override(s, levels):
         s.alter_dc(f"vo{p}", levels.get(p, 0.0))
 
 
+def code_levels(code, vdd, **pins):
+    """set_override's levels for D0..D7 at a code, and other pins (0/1) at 0 V or VDD."""
+    levels = {f"d{k}": vdd * ((code >> k) & 1) for k in range(8)}
+    levels.update({p: vdd * v for p, v in pins.items()})
+    return levels
+
+
 def core_tester_state(s, vdd):
     """Code 255, sample switch closed, mux on, through the core's own pins."""
     set_override(s, {**{f"d{k}": vdd for k in range(8)}, "phi": vdd, "muxen": vdd})
