@@ -22,7 +22,9 @@ Three parts, each its own process in its own folder under $SIGNOFF_DIR, at most 
   benches/tdac_model_tb.sv, the same 256 updates from the steady state of code 0, and prints each
   held level read at the same moment.
 The block runs see the blocks, never tdac_core's wiring: a slip in the top's wiring (the planted
-fault bits_crossed) shows only as a disagreement here.
+fault bits_crossed) shows only as a disagreement between model and transistors. The ramp moves
+each sample phase by one LSB; benches/model_steps.py runs the same parts on full-scale and
+major-carry steps.
 """
 import os
 import shutil
@@ -61,11 +63,12 @@ def segment_codes(seg):
     return SEQUENCE[first:first + SEG_CODES + 2]
 
 
-def run_segment(seg):
-    codes = segment_codes(seg)
+def run_codes(codes, title):
+    """The transistors through `codes` (lead-in, the codes read, the code whose hold reads the
+    last): writes held.txt in $SIGNOFF_DIR, a line a code read."""
     waves = update_waves(codes)
     vdd, temp = corner()
-    s = Session(f"model segment {seg}", circuit(vdd, waves), includes=CORE)
+    s = Session(title, circuit(vdd, waves), includes=CORE)
     try:
         k, v8 = replay(s, vdd, temp)
         # start at the lead-in code's operating point with the switch closed
@@ -82,11 +85,15 @@ def run_segment(seg):
     node = samples_at(data[:, 0], data[:, 2], [update_start(n + 1) - 1e-9
                                             for n in range(1, len(codes) - 1)])
     with open(os.path.join(env("SIGNOFF_DIR"), "held.txt"), "w") as f:
-        f.write(f"# segment {seg}: trim {k}, tester reading {v8!r} V; code, held level (V), "
+        f.write(f"# {title}: trim {k}, tester reading {v8!r} V; code, held level (V), "
                 "DAC node at the end of its sample phase (V)\n")
         for c, h, v in zip(codes[1:-1], held, node):
             f.write(f"{c} {float(h)!r} {float(v)!r}\n")
     report(trim_code=k, v_atest_trim8=v8)
+
+
+def run_segment(seg):
+    run_codes(segment_codes(seg), f"model segment {seg}")
 
 
 # --- the blocks: every parameter of the model ---
@@ -155,6 +162,9 @@ V_REF = 0.5
 F_C = 10e6        # capacitances: the admittance's imaginary part is C's alone at any frequency;
                   # 10 MHz keeps it far above the conductances' (2 pi f C ~ 30 uS for 0.5 pF)
 F_R = 1e3         # resistances: far below every pole
+# the DAC node's capacitance: code 0, each bit alone, and all but bit 7 and all on, so the line
+# through them shows whether the units add up
+C_CODES = [0] + [1 << b for b in range(8)] + [127, 255]
 # eight levels over the range: the pedestal bends with the level (the nfet and pfet halves' charges
 # trade places), so the model's line is fitted over all of it
 PED_CODES = [16, 48, 80, 112, 144, 176, 208, 240]
@@ -220,13 +230,15 @@ def measure_params(s, vdd, k):
     # at a time
     force(s, OPEN, SOFT)
     s.cmd(f"alter vfh dc = {V_REF!r}")
-    caps = {}
-    for code in (0, 128, 255):
+    caps = []
+    for code in C_CODES:
         set_override(s, code_levels(code, vdd))
         set_ac(s, ian=1)
-        caps[code] = mf.capacitance(ac_point(s, F_C, ["v(iout)"])[0], F_C)
-    p["c_node"] = caps[128]
-    note.append("c_node (F) at codes 0, 128, 255: " + ", ".join(f"{caps[c]:.4e}" for c in caps))
+        caps.append(mf.capacitance(ac_point(s, F_C, ["v(iout)"])[0], F_C))
+    p["c_node0"], p["c_node_unit"], resid = mf.node_cap_fit(C_CODES, caps)
+    note.append("DAC node capacitance (F) at codes " + ", ".join(
+        f"{c}: {x:.4e}" for c, x in zip(C_CODES, caps)))
+    note.append(f"its line c_node0 + c_node_unit code: largest residual {resid:.3e} F")
     set_override(s, code_levels(128, vdd))
     set_ac(s, iah=1)
     p["c_h"] = mf.capacitance(ac_point(s, F_C, ["v(vhold)"])[0], F_C)
@@ -302,31 +314,35 @@ def run_bits():
 
 
 # --- the model in Icarus ---
-def run_model(params, folder, trim):
+def run_model(params, folder, trim, codes):
+    """The model through `codes` (benches/tdac_model_tb.sv: lead-in 0 first): its held levels in
+    update order, one for each of codes[1:-1]."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SpiceError(f"{tool} is not on PATH")
     exe = os.path.join(folder, "tdac_model.vvp")
+    plan = os.path.join(folder, "codes.txt")
+    with open(plan, "w") as f:
+        f.write("".join(f"{int(c)}\n" for c in codes))
     build = subprocess.run(["iverilog", "-g2012", "-o", exe, MODEL, TESTBENCH],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise SpiceError(f"iverilog failed: {build.stderr.strip()}")
-    sim = subprocess.run(["vvp", "-n", exe, f"+params={params}", f"+trim={trim}"],
-                         capture_output=True, text=True, cwd=folder)
+    sim = subprocess.run(["vvp", "-n", exe, f"+params={params}", f"+trim={trim}",
+                          f"+codes={plan}"], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "vvp.log"), "w") as f:
         f.write(sim.stdout + sim.stderr)
     if sim.returncode != 0:
         raise SpiceError(f"the model's run failed (status {sim.returncode}): "
                          f"{(sim.stdout + sim.stderr).strip()[-400:]}")
-    return mf.parse_model_held(sim.stdout)
+    return mf.parse_model_run(sim.stdout, codes)
 
 
 # --- the bench ---
-def run_parts():
-    """The parameter session and the segments, each `python3 benches/model.py PART` in its own
-    folder, JOBS at a time; returns {part: folder}. Any part that fails fails the bench."""
+def run_parts(parts, script=__file__, jobs=JOBS):
+    """Each part `python3 SCRIPT PART` in its own folder under $SIGNOFF_DIR, `jobs` at a time;
+    returns {part: folder}. Any part that fails fails the bench."""
     top = env("SIGNOFF_DIR")
-    parts = ["params"] + [f"seg{n}" for n in range(SEGMENTS)]
     folders = {p: os.path.join(top, p) for p in parts}
     failed = []
     todo = list(parts)
@@ -340,16 +356,16 @@ def run_parts():
                 part = todo.pop(0)
             os.makedirs(folders[part], exist_ok=True)
             with open(os.path.join(folders[part], "part.log"), "w") as log:
-                rc = subprocess.run([sys.executable, os.path.abspath(__file__), part],
+                rc = subprocess.run([sys.executable, os.path.abspath(script), part],
                                     env={**os.environ, "SIGNOFF_DIR": folders[part]},
                                     stdout=log, stderr=subprocess.STDOUT, cwd=ROOT).returncode
             if rc != 0:
                 with lock:
                     failed.append(part)
 
-    if not 1 <= JOBS <= 8:
-        raise SpiceError(f"TDAC_MODEL_JOBS must be 1..8, got {JOBS}")
-    threads = [threading.Thread(target=worker) for _ in range(JOBS)]
+    if not 1 <= jobs <= 8:
+        raise SpiceError(f"TDAC_MODEL_JOBS must be 1..8, got {jobs}")
+    threads = [threading.Thread(target=worker) for _ in range(jobs)]
     for t in threads:
         t.start()
     for t in threads:
@@ -360,7 +376,7 @@ def run_parts():
 
 
 def main():
-    folders = run_parts()
+    folders = run_parts(["params"] + [f"seg{n}" for n in range(SEGMENTS)])
     top = env("SIGNOFF_DIR")
     params = os.path.join(top, "tdac_model.params")
     shutil.copy(os.path.join(folders["params"], "tdac_model.params"), params)
@@ -375,7 +391,7 @@ def main():
         raise SpiceError(f"the tester's pick differs between the block fixture and the segments: "
                          f"{sorted(trims)}")
     trim = trims.pop()
-    model = run_model(params, top, trim)
+    model = run_model(params, top, trim, SEQUENCE)
     err, code = mf.max_err_lsb(model, trans)
     with open(os.path.join(top, "held.csv"), "w") as f:
         f.write("code,model_v,transistors_v,err_lsb\n")

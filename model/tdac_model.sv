@@ -2,13 +2,15 @@
 //
 // Equations (parameters from block runs: benches/model.py writes them, one `name value` a line):
 //   bit current     I_k(V) = s (i_bitk - g_bitk (V - v_ref)),  s = gain_trim[TRIM] / gain_trim[trim_code]
-//   DAC node        c_node dV/dt = sum_on I_k(V) - V / r_load  [- (V - VHOLD) / r_on while PHI]
+//   node capacitance C_node = c_node0 + c_node_unit n,  n = sum_on 2^k (the units on)
+//   DAC node        C_node dV/dt = sum_on I_k(V) - V / r_load  [- (V - VHOLD) / r_on while PHI]
 //                   target: V = r_load sum_on I_k(V), closed form (the law is linear in V)
 //   sample (PHI=1)  c_h dVHOLD/dt = (VDAC - VHOLD) / r_on
 //   PHI falls       VHOLD += ped_a + ped_b VHOLD
 //   hold (PHI=0)    c_h dVHOLD/dt = leak_a + leak_b (VDAC - VHOLD)
 //   test mux        c_pad dATEST/dt = (VDAC - ATEST) / r_mux while MUXEN, else ATEST holds
-// Fixed steps of STEP ns, each an exact exponential update of one node with the other held.
+// Fixed steps of STEP ns, each exact for the linear network of that step: while PHI the node and
+// C_H together (their two modes), else the node alone.
 `timescale 1ns/1ps
 module tdac_model (
     input  logic [7:0] D,      // code at the bit drivers (tdac_core's D0..D7)
@@ -19,16 +21,16 @@ module tdac_model (
     output real        VHOLD,  // held level on C_H (V)
     output real        ATEST   // test pad (V): VDAC through the mux when MUXEN = 1
 );
-    // 50 ps: under the shortest time constant (r_on c_h, ~0.3 ns at tt); each update is exact
-    // for its own node, so the step only sets how finely the node and C_H trade charge
+    // 50 ps: each update is exact while the code and PHI stand, so the step only sets how
+    // finely their edges and the pedestal's instant are placed
     parameter real STEP = 0.05;
     localparam real DT = STEP * 1e-9;   // s
 
     // --- parameters (SI units) ---
     real i_bit[8], g_bit[8], gain_trim[16];
-    real v_ref, r_load, c_node, c_h, r_on, ped_a, ped_b, leak_a, leak_b, trim_code, r_mux, c_pad;
+    real v_ref, r_load, c_node0, c_node_unit, c_h, r_on, ped_a, ped_b, leak_a, leak_b, trim_code, r_mux, c_pad;
     bit  seen_i[8], seen_g[8], seen_gain[16];
-    bit  [11:0] seen;
+    bit  [12:0] seen;
     bit  ready = 0;
 
     // one `name value` pair; 0 for a name the model does not know
@@ -37,7 +39,8 @@ module tdac_model (
         set_param = 1;
         if      (name == "v_ref")     begin v_ref = v;     seen[0] = 1; end
         else if (name == "r_load")    begin r_load = v;    seen[1] = 1; end
-        else if (name == "c_node")    begin c_node = v;    seen[2] = 1; end
+        else if (name == "c_node0")   begin c_node0 = v;   seen[2] = 1; end
+        else if (name == "c_node_unit") begin c_node_unit = v; seen[12] = 1; end
         else if (name == "c_h")       begin c_h = v;       seen[3] = 1; end
         else if (name == "r_on")      begin r_on = v;      seen[4] = 1; end
         else if (name == "ped_a")     begin ped_a = v;     seen[5] = 1; end
@@ -98,27 +101,54 @@ module tdac_model (
             if ((k < 8 && !(seen_i[k] && seen_g[k])) || !seen_gain[k])
                 $fatal(1, "tdac_model: %s lacks a bit current, conductance or trim gain (%0d)",
                        file, k);
-        if (r_load <= 0 || c_node <= 0 || c_h <= 0 || r_on <= 0 || r_mux <= 0 || c_pad <= 0
+        if (r_load <= 0 || c_node0 <= 0 || c_node0 + 255 * c_node_unit <= 0 || c_h <= 0 || r_on <= 0 || r_mux <= 0 || c_pad <= 0
             || trim_code < 0 || trim_code > 15 || gain_trim[int'(trim_code)] <= 0)
             $fatal(1, "tdac_model: %s has a non-physical value", file);
     endtask
 
-    // --- the DAC node's law at the present code and trim: sum_on I_k(V) = i0 - g V ---
-    real i0, g;
+    // --- the DAC node's law at the present code and trim: sum_on I_k(V) = i0 - g V on c_node ---
+    real i0, g, c_node;
     task automatic node_law();
         real s;
         int k;
         s = gain_trim[TRIM] / gain_trim[int'(trim_code)];
         i0 = 0;
         g = 0;
+        c_node = c_node0;
         for (k = 0; k < 8; k++)
             if (D[k] === 1'b1) begin
                 i0 += s * (i_bit[k] + g_bit[k] * v_ref);
                 g  += s * g_bit[k];
+                c_node += c_node_unit * (1 << k);
             end
     endtask
 
-    real v_inf, g_node, a;
+    // --- one step while sampling: x = (VDAC, VHOLD) - v_fin follows dx/dt = A x, advanced by
+    // exp(A DT) = (e^(lf DT) (A - ls) - e^(ls DT) (A - lf)) / (lf - ls), A's modes lf < ls < 0 ---
+    task automatic sample_step();
+        real gl, gs, a11, a12, a21, a22, tr, det, lf, ls, ef, es, v_fin, x1, x2;
+        gl = 1.0 / r_load + g;
+        gs = 1.0 / r_on;
+        a11 = -(gl + gs) / c_node;
+        a12 = gs / c_node;
+        a21 = gs / c_h;
+        a22 = -gs / c_h;
+        tr = a11 + a22;
+        det = a11 * a22 - a12 * a21;                  // gl gs / (c_node c_h) > 0
+        lf = tr / 2 - $sqrt(tr * tr / 4 - det);       // the fast mode: C_H and the node share
+        ls = det / lf;                                // the slow one: both recover through r_load
+        ef = $exp(lf * DT);
+        es = $exp(ls * DT);
+        v_fin = i0 / gl;
+        x1 = VDAC - v_fin;
+        x2 = VHOLD - v_fin;
+        VDAC  = v_fin + (ef * ((a11 - ls) * x1 + a12 * x2) - es * ((a11 - lf) * x1 + a12 * x2))
+                        / (lf - ls);
+        VHOLD = v_fin + (ef * (a21 * x1 + (a22 - ls) * x2) - es * (a21 * x1 + (a22 - lf) * x2))
+                        / (lf - ls);
+    endtask
+
+    real v_inf, g_node;
     bit  phi_was;
     initial begin
         read_params();
@@ -132,15 +162,14 @@ module tdac_model (
 
     always #(STEP) if (ready) begin
         node_law();
-        // DAC node: towards its target, and towards VHOLD through r_on while sampling
-        g_node = 1.0 / r_load + g + ((PHI === 1'b1) ? 1.0 / r_on : 0.0);
-        v_inf = (i0 + ((PHI === 1'b1) ? VHOLD / r_on : 0.0)) / g_node;
-        VDAC = v_inf + (VDAC - v_inf) * $exp(-DT * g_node / c_node);
-        // held level
-        if (PHI === 1'b1) begin
-            a = $exp(-DT / (r_on * c_h));
-            VHOLD = VDAC + (VHOLD - VDAC) * a;
-        end else begin
+        if (PHI === 1'b1)
+            sample_step();
+        else begin
+            // DAC node alone, towards its target
+            g_node = 1.0 / r_load + g;
+            v_inf = i0 / g_node;
+            VDAC = v_inf + (VDAC - v_inf) * $exp(-DT * g_node / c_node);
+            // held level
             if (phi_was)                                    // the switch just opened
                 VHOLD = VHOLD + ped_a + ped_b * VHOLD;
             VHOLD = VHOLD + DT * (leak_a + leak_b * (VDAC - VHOLD)) / c_h;  // a pA drift: Euler

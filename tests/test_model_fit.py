@@ -11,7 +11,7 @@ def params(**over):
     """An ideal die: binary bits of 0.390625 uA, 10 kOhm, no output conductance."""
     p = {f"i_bit{k}": 0.390625e-6 * 2 ** k for k in range(8)}
     p.update({f"g_bit{k}": 0.0 for k in range(8)})
-    p.update(v_ref=0.5, r_load=1e4, c_node=0.5e-12, c_h=0.46e-12, r_on=3e3, ped_a=1e-4, ped_b=0.0,
+    p.update(v_ref=0.5, r_load=1e4, c_node0=0.5e-12, c_node_unit=2e-15, c_h=0.46e-12, r_on=3e3, ped_a=1e-4, ped_b=0.0,
              leak_a=0.0, leak_b=0.0, trim_code=8, r_mux=3e3, c_pad=12e-12)
     p.update({f"gain_trim{k}": (74 + k) / (90 - k) for k in range(16)})
     p.update(over)
@@ -42,6 +42,28 @@ def test_capacitance_known():
     assert mf.capacitance(1 / y, f) == pytest.approx(c, rel=1e-9)
     with pytest.raises(ValueError):       # an inductive reading is not a capacitance
         mf.capacitance(1 / (1e-4 - 2j * np.pi * f * c), f)
+
+
+def test_node_cap_fit_known():
+    codes = [0, 1, 2, 4, 128, 127, 255]
+    c0, cu, resid = mf.node_cap_fit(codes, [0.3e-12 + 1.5e-15 * n for n in codes])
+    assert c0 == pytest.approx(0.3e-12, rel=1e-9) and cu == pytest.approx(1.5e-15, rel=1e-9)
+    assert resid < 1e-24
+    # a unit term that falls with the code is a negative one; a bit off the line shows
+    _, cu, _ = mf.node_cap_fit([0, 255], [0.5e-12, 0.4e-12])
+    assert cu == pytest.approx(-0.1e-12 / 255, rel=1e-9)
+    caps = [0.3e-12 + 1.5e-15 * n for n in codes]
+    caps[4] += 20e-15
+    assert mf.node_cap_fit(codes, caps)[2] > 10e-15
+
+
+@pytest.mark.parametrize("codes, caps", [([0], [1e-12]), ([0, 0], [1e-12, 1e-12]),
+                                         ([0, 256], [1e-12, 1e-12]), ([0, 1.5], [1e-12, 1e-12]),
+                                         ([0, 255], [1e-12, -1e-12]), ([0, 255], [1e-12]),
+                                         ([0, 255], [1e-12, np.nan]), (None, [1e-12, 1e-12])])
+def test_node_cap_fit_refuses(codes, caps):
+    with pytest.raises(ValueError):
+        mf.node_cap_fit(codes, caps)
 
 
 def test_leak_and_pedestal_fits():
@@ -109,20 +131,28 @@ def test_static_levels_output_conductance():
 
 
 # --- the model's output and the transistors' ---
-def model_text(levels):
-    return "VCD info: nothing\n" + "".join(f"held {c} {x:.9e}\n" for c, x in enumerate(levels))
+def model_text(codes, levels):
+    return "VCD info: nothing\n" + "".join(f"held {n} {codes[n]} {x:.9e}\n"
+                                           for n, x in enumerate(levels, 1))
 
 
-def test_parse_model_held():
+def test_parse_model_run():
+    codes = [0] + list(range(256)) + [255]
     v = np.arange(256) * L
-    got = mf.parse_model_held(model_text(v) + "tdac_model_tb.sv:42: $finish called\n")
+    got = mf.parse_model_run(model_text(codes, v) + "tdac_model_tb.sv:42: $finish called\n", codes)
     assert np.allclose(got, v, atol=1e-12)
-    for bad in (model_text(v[:255]),                               # a code missing
-                model_text(v) + "held 3 1.0\n",                    # a code twice
-                model_text(v).replace("held 7 ", "held 7 x"),      # garbled value
-                model_text(v) + "held 300 1.0\n"):                 # out of range
+    steps = [0, 0, 255, 0, 0]                        # codes repeat: read by update
+    assert list(mf.parse_model_run(model_text(steps, [0.0, 1.0, 0.0]), steps)) == [0.0, 1.0, 0.0]
+    good = model_text(codes, v)
+    for bad in (model_text(codes, v[:255]),                        # an update missing
+                good + "held 256 255 1.0\n",                       # an update twice
+                good.replace("held 7 6 ", "held 7 6 x"),            # garbled value
+                good.replace("held 7 6 ", "held 7 9 "),             # the wrong code
+                good.replace("held 7 6 ", "held 8 6 ")):            # out of order
         with pytest.raises(ValueError):
-            mf.parse_model_held(bad)
+            mf.parse_model_run(bad, codes)
+    with pytest.raises(ValueError):
+        mf.parse_model_run("", [0, 1])
 
 
 @pytest.mark.parametrize("early, late", [(0.1, 0.3), (0.3, 0.1)])
@@ -155,3 +185,44 @@ def test_read_segment(tmp_path):
         path.write_text(body)
         with pytest.raises(ValueError):
             mf.read_segment(path)
+
+
+@pytest.mark.parametrize("early, late", [(0.1, 0.3), (0.3, 0.1)])
+def test_step_err_either_order(early, late):
+    t = np.array([0, 255, 0, 127, 128], dtype=float) * L
+    m = t.copy()
+    m[1] += early * L
+    m[3] -= late * L
+    err, n = mf.step_err_lsb(m, t)
+    assert err == pytest.approx(0.3, rel=1e-6)
+    assert n == (1 if early > late else 3)
+    assert mf.step_err_lsb(t, m)[0] == pytest.approx(err)
+
+
+def test_step_err_refuses():
+    t = np.arange(5) * L
+    for a, b in ((t[:4], t), (t, np.where(np.arange(5) == 2, np.nan, t)), (None, t), ([], [])):
+        with pytest.raises(ValueError):
+            mf.step_err_lsb(a, b)
+
+
+def test_residue_known():
+    # lead-in 0, then 0 -> 255 short by 0.4 LSB, 255 -> 0, 254, 254 -> 255 settled
+    codes = [0, 255, 0, 254, 255]
+    held = np.array([255 - 0.4, 0.0, 254.0, 255.0]) * L
+    assert mf.residue_lsb(codes, held) == pytest.approx(-0.4, rel=1e-9)
+    held[0] = 255.3 * L                                   # overshoot reads positive
+    assert mf.residue_lsb(codes, held) == pytest.approx(0.3, rel=1e-9)
+    # whole's order: the first of each step counts
+    codes = [0, 255, 254, 255, 0, 255]
+    held = np.array([254.8, 254.0, 255.0, 0.0, 254.0]) * L
+    assert mf.residue_lsb(codes, held) == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_residue_refuses():
+    for codes, held in (([0, 255, 0], [1.0, 0.0]),           # no 254 -> 255
+                        ([0, 254, 255], [1.0, 1.0]),         # no 0 -> 255
+                        ([0, 255, 254, 255], [1.0, 1.0]),    # one level short
+                        ([0, 255, 254, 255], [1.0, np.nan, 1.0])):
+        with pytest.raises(ValueError):
+            mf.residue_lsb(codes, held)

@@ -1,7 +1,7 @@
 """Model parameters and the model's agreement: fits of block runs, the parameter file, held levels.
 
-Used by benches/model.py (parameters from block runs, the model against the transistors) and
-tools/model_mc.py (the model's equations over mismatch dies). Every function raises ValueError on
+Used by benches/model.py (parameters from block runs, the model against the transistors on the
+ramp), benches/model_steps.py (the same on steps) and tools/model_mc.py (the model's equations over mismatch dies). Every function raises ValueError on
 missing, NaN, too short or garbled input, so no figure is computed from a broken run.
 """
 import math
@@ -13,7 +13,7 @@ from tools.measure import _array, LSB_V
 
 # The names that model/tdac_model.sv reads (its interface); a file lacking one is refused.
 PARAM_NAMES = ([f"i_bit{k}" for k in range(8)] + [f"g_bit{k}" for k in range(8)]
-               + ["v_ref", "r_load", "c_node", "c_h", "r_on", "ped_a", "ped_b", "leak_a",
+               + ["v_ref", "r_load", "c_node0", "c_node_unit", "c_h", "r_on", "ped_a", "ped_b", "leak_a",
                   "leak_b", "trim_code"] + [f"gain_trim{k}" for k in range(16)]
                + ["r_mux", "c_pad"])
 # What the bench's `bits` part writes for tools/model_mc.py: a die's bits and load at its trim.
@@ -63,6 +63,21 @@ def capacitance(y_or_v, freq, injected=1.0):
     if not c > 0:
         raise ValueError(f"no capacitance in {y_or_v!r} at {freq} Hz (got {c})")
     return c
+
+
+def node_cap_fit(codes, caps):
+    """(c_node0, c_node_unit, largest residual) of the DAC node's law C = c_node0 + c_node_unit n
+    (n the units on: the code), least squares over the probed codes."""
+    n, c = _array(codes, "codes", 2), _array(caps, "caps", 2)
+    if n.size != c.size:
+        raise ValueError(f"codes and caps differ in length ({n.size} vs {c.size})")
+    if np.any(n < 0) or np.any(n > 255) or np.any(n != np.round(n)) or np.ptp(n) <= 0:
+        raise ValueError(f"codes: need two or more different codes 0..255, got {n}")
+    if not np.all(c > 0):
+        raise ValueError(f"caps: need positive capacitances, got {c}")
+    unit, c0 = np.polyfit(n, c, 1)
+    resid = float(np.max(np.abs(c - (c0 + unit * n))))
+    return float(c0), float(unit), resid
 
 
 def leak_fit(v_dac, v_hold, i_leak):
@@ -124,24 +139,29 @@ def read_params(path, names=PARAM_NAMES):
     return out
 
 
-def parse_model_held(text):
-    """The 256 held levels that benches/tdac_model_tb.sv prints, `held CODE VOLTS` a line, every
-    code once, as an array indexed by code. Other lines are ignored; a garbled held line fails."""
-    held = np.full(256, np.nan)
+def parse_model_run(text, codes):
+    """The held levels that benches/tdac_model_tb.sv prints for the code list `codes` (lead-in
+    first, then the codes whose held levels are read, then the update that reads the last),
+    `held N CODE VOLTS` a line: update N = 1 .. len(codes) - 2 once each, in order, with its
+    code. Returns them as an array in update order. Other lines are ignored; a garbled held line,
+    a wrong code or a missing update fails."""
+    codes = [int(c) for c in codes]
+    if len(codes) < 3:
+        raise ValueError(f"codes: need a lead-in and two more, got {codes}")
+    held = []
     for line in text.splitlines():
         if not line.startswith("held"):
             continue
-        m = re.fullmatch(rf"held\s+(\d+)\s+({NUMBER})\s*", line)
+        m = re.fullmatch(rf"held\s+(\d+)\s+(\d+)\s+({NUMBER})\s*", line)
         if not m:
             raise ValueError(f"garbled line from the model: {line!r}")
-        c = int(m.group(1))
-        if c > 255 or not np.isnan(held[c]):
-            raise ValueError(f"code {c} out of range or twice: {line!r}")
-        held[c] = float(m.group(2))
-    if np.isnan(held).any():
-        raise ValueError(f"the model printed no held level for codes "
-                         f"{np.flatnonzero(np.isnan(held)).tolist()[:10]}...")
-    return held
+        n, c = int(m.group(1)), int(m.group(2))
+        if n != len(held) + 1 or n > len(codes) - 2 or c != codes[n]:
+            raise ValueError(f"update {n} out of order, beyond the list or not code {c}: {line!r}")
+        held.append(float(m.group(3)))
+    if len(held) != len(codes) - 2:
+        raise ValueError(f"the model printed {len(held)} held levels of {len(codes) - 2}")
+    return _array(held, "held")
 
 
 def read_segment(path):
@@ -172,6 +192,35 @@ def max_err_lsb(model, transistors):
     e = np.abs(m - t) / LSB_V
     c = int(np.argmax(e))
     return float(e[c]), c
+
+
+def step_err_lsb(model, transistors):
+    """(worst abs(model - transistors) in LSB_V, the update where it is) over a run's held levels,
+    in update order."""
+    m, t = _array(model, "model"), _array(transistors, "transistors")
+    if m.size != t.size:
+        raise ValueError(f"model and transistors differ in length ({m.size} vs {t.size})")
+    e = np.abs(m - t) / LSB_V
+    n = int(np.argmax(e))
+    return float(e[n]), n
+
+
+def residue_lsb(codes, held):
+    """The held level after the first 0 -> 255 step less the one after the first 254 -> 255 step
+    (the settled code-255 level), in LSB_V: negative when the step is left short. codes and held
+    are in update order, codes with the code before the first held one in front."""
+    codes = [int(c) for c in codes]
+    h = _array(held, "held")
+    if len(codes) != h.size + 1:
+        raise ValueError(f"need one code more than held levels, got {len(codes)} and {h.size}")
+
+    def after(a, b):
+        for n in range(1, len(codes)):
+            if codes[n - 1] == a and codes[n] == b:
+                return n - 1
+        raise ValueError(f"no {a} -> {b} step in the codes")
+
+    return float((h[after(0, 255)] - h[after(254, 255)]) / LSB_V)
 
 
 def static_levels(p, trim=None, i_scale=None):
