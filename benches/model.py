@@ -162,9 +162,13 @@ V_REF = 0.5
 F_C = 10e6        # capacitances: the admittance's imaginary part is C's alone at any frequency;
                   # 10 MHz keeps it far above the conductances' (2 pi f C ~ 30 uS for 0.5 pF)
 F_R = 1e3         # resistances: far below every pole
-# the DAC node's capacitance: code 0, each bit alone, and all but bit 7 and all on, so the line
-# through them shows whether the units add up
-C_CODES = [0] + [1 << b for b in range(8)] + [127, 255]
+# The DAC node's capacitance, at the knots (mf.NODE_KNOTS) and between them, where the law is
+# checked. It bends with the code: an on bit's switch runs near saturation at low levels and
+# hides its common node (bit 7 at code 128, tt: 0.16 V across it), and in triode at high ones
+# puts it on IOUT (21 mV at 255). At tt C_node is 0.38 pF at code 0, 0.42 at 128 and 0.81 at
+# 255: neither a line in the units on nor per-bit terms hold (C(127) + C(128) - C(0) = 0.46 pF),
+# while codes 127 and 128 read 0.7 fF apart.
+C_CHECKS = [16, 127, 144, 191, 208, 240, 254]
 # eight levels over the range: the pedestal bends with the level (the nfet and pfet halves' charges
 # trade places), so the model's line is fitted over all of it
 PED_CODES = [16, 48, 80, 112, 144, 176, 208, 240]
@@ -230,15 +234,17 @@ def measure_params(s, vdd, k):
     # at a time
     force(s, OPEN, SOFT)
     s.cmd(f"alter vfh dc = {V_REF!r}")
-    caps = []
-    for code in C_CODES:
+    caps = {}
+    for code in mf.NODE_KNOTS + C_CHECKS:
         set_override(s, code_levels(code, vdd))
         set_ac(s, ian=1)
-        caps.append(mf.capacitance(ac_point(s, F_C, ["v(iout)"])[0], F_C))
-    p["c_node0"], p["c_node_unit"], resid = mf.node_cap_fit(C_CODES, caps)
+        caps[code] = mf.capacitance(ac_point(s, F_C, ["v(iout)"])[0], F_C)
+    for n in mf.NODE_KNOTS:
+        p[f"c_node{n}"] = caps[n]
+    dev, at = mf.node_cap_deviation(p, C_CHECKS, [caps[c] for c in C_CHECKS])
     note.append("DAC node capacitance (F) at codes " + ", ".join(
-        f"{c}: {x:.4e}" for c, x in zip(C_CODES, caps)))
-    note.append(f"its line c_node0 + c_node_unit code: largest residual {resid:.3e} F")
+        f"{c}: {x:.4e}" for c, x in caps.items()))
+    note.append(f"the law between its knots: largest deviation {dev:.3e} F at code {at}")
     set_override(s, code_levels(128, vdd))
     set_ac(s, iah=1)
     p["c_h"] = mf.capacitance(ac_point(s, F_C, ["v(vhold)"])[0], F_C)

@@ -2,7 +2,8 @@
 //
 // Equations (parameters from block runs: benches/model.py writes them, one `name value` a line):
 //   bit current     I_k(V) = s (i_bitk - g_bitk (V - v_ref)),  s = gain_trim[TRIM] / gain_trim[trim_code]
-//   node capacitance C_node = c_node0 + c_node_unit n,  n = sum_on 2^k (the units on)
+//   node capacitance C_node(n) = c_node<n> at n = 0, 32, 64, ..., 224, 255 units on, linear in n
+//                   between them; n = sum_on 2^k
 //   DAC node        C_node dV/dt = sum_on I_k(V) - V / r_load  [- (V - VHOLD) / r_on while PHI]
 //                   target: V = r_load sum_on I_k(V), closed form (the law is linear in V)
 //   sample (PHI=1)  c_h dVHOLD/dt = (VDAC - VHOLD) / r_on
@@ -27,10 +28,15 @@ module tdac_model (
     localparam real DT = STEP * 1e-9;   // s
 
     // --- parameters (SI units) ---
-    real i_bit[8], g_bit[8], gain_trim[16];
-    real v_ref, r_load, c_node0, c_node_unit, c_h, r_on, ped_a, ped_b, leak_a, leak_b, trim_code, r_mux, c_pad;
-    bit  seen_i[8], seen_g[8], seen_gain[16];
-    bit  [12:0] seen;
+    // the node's knots: the units on where its capacitance is measured, every 32 and 255
+    localparam int KNOTS = 9;
+    function automatic int knot_n(input int j);
+        return (j < KNOTS - 1) ? 32 * j : 255;
+    endfunction
+    real i_bit[8], g_bit[8], gain_trim[16], c_knot[KNOTS];
+    real v_ref, r_load, c_h, r_on, ped_a, ped_b, leak_a, leak_b, trim_code, r_mux, c_pad;
+    bit  seen_i[8], seen_g[8], seen_gain[16], seen_knot[KNOTS];
+    bit  [10:0] seen;
     bit  ready = 0;
 
     // one `name value` pair; 0 for a name the model does not know
@@ -39,20 +45,21 @@ module tdac_model (
         set_param = 1;
         if      (name == "v_ref")     begin v_ref = v;     seen[0] = 1; end
         else if (name == "r_load")    begin r_load = v;    seen[1] = 1; end
-        else if (name == "c_node0")   begin c_node0 = v;   seen[2] = 1; end
-        else if (name == "c_node_unit") begin c_node_unit = v; seen[12] = 1; end
-        else if (name == "c_h")       begin c_h = v;       seen[3] = 1; end
-        else if (name == "r_on")      begin r_on = v;      seen[4] = 1; end
-        else if (name == "ped_a")     begin ped_a = v;     seen[5] = 1; end
-        else if (name == "ped_b")     begin ped_b = v;     seen[6] = 1; end
-        else if (name == "leak_a")    begin leak_a = v;    seen[7] = 1; end
-        else if (name == "leak_b")    begin leak_b = v;    seen[8] = 1; end
-        else if (name == "trim_code") begin trim_code = v; seen[9] = 1; end
-        else if (name == "r_mux")     begin r_mux = v;     seen[10] = 1; end
-        else if (name == "c_pad")     begin c_pad = v;     seen[11] = 1; end
+        else if (name == "c_h")       begin c_h = v;       seen[2] = 1; end
+        else if (name == "r_on")      begin r_on = v;      seen[3] = 1; end
+        else if (name == "ped_a")     begin ped_a = v;     seen[4] = 1; end
+        else if (name == "ped_b")     begin ped_b = v;     seen[5] = 1; end
+        else if (name == "leak_a")    begin leak_a = v;    seen[6] = 1; end
+        else if (name == "leak_b")    begin leak_b = v;    seen[7] = 1; end
+        else if (name == "trim_code") begin trim_code = v; seen[8] = 1; end
+        else if (name == "r_mux")     begin r_mux = v;     seen[9] = 1; end
+        else if (name == "c_pad")     begin c_pad = v;     seen[10] = 1; end
         else begin
             set_param = 0;
             for (k = 0; k < 16; k++) begin
+                if (k < KNOTS && name == $sformatf("c_node%0d", knot_n(k))) begin
+                    c_knot[k] = v; seen_knot[k] = 1; set_param = 1;
+                end
                 if (k < 8 && name == $sformatf("i_bit%0d", k)) begin
                     i_bit[k] = v; seen_i[k] = 1; set_param = 1;
                 end
@@ -98,10 +105,15 @@ module tdac_model (
         if (seen != '1)
             $fatal(1, "tdac_model: %s lacks a parameter (seen mask %b)", file, seen);
         for (k = 0; k < 16; k++)
-            if ((k < 8 && !(seen_i[k] && seen_g[k])) || !seen_gain[k])
-                $fatal(1, "tdac_model: %s lacks a bit current, conductance or trim gain (%0d)",
+            if ((k < 8 && !(seen_i[k] && seen_g[k])) || !seen_gain[k]
+                || (k < KNOTS && !seen_knot[k]))
+                $fatal(1, "tdac_model: %s lacks a bit's, trim code's or knot's parameter (%0d)",
                        file, k);
-        if (r_load <= 0 || c_node0 <= 0 || c_node0 + 255 * c_node_unit <= 0 || c_h <= 0 || r_on <= 0 || r_mux <= 0 || c_pad <= 0
+        for (k = 0; k < KNOTS; k++)
+            if (c_knot[k] <= 0)
+                $fatal(1, "tdac_model: %s has a non-physical node capacitance (c_node%0d)", file,
+                       knot_n(k));
+        if (r_load <= 0 || c_h <= 0 || r_on <= 0 || r_mux <= 0 || c_pad <= 0
             || trim_code < 0 || trim_code > 15 || gain_trim[int'(trim_code)] <= 0)
             $fatal(1, "tdac_model: %s has a non-physical value", file);
     endtask
@@ -110,17 +122,20 @@ module tdac_model (
     real i0, g, c_node;
     task automatic node_law();
         real s;
-        int k;
+        int k, n, j;
         s = gain_trim[TRIM] / gain_trim[int'(trim_code)];
         i0 = 0;
         g = 0;
-        c_node = c_node0;
+        n = 0;
         for (k = 0; k < 8; k++)
             if (D[k] === 1'b1) begin
                 i0 += s * (i_bit[k] + g_bit[k] * v_ref);
                 g  += s * g_bit[k];
-                c_node += c_node_unit * (1 << k);
+                n  += 1 << k;
             end
+        j = (n / 32 < KNOTS - 2) ? n / 32 : KNOTS - 2;      // n lies in knot_n(j) .. knot_n(j + 1)
+        c_node = c_knot[j] + (c_knot[j + 1] - c_knot[j]) * (n - knot_n(j))
+                             / (knot_n(j + 1) - knot_n(j));
     endtask
 
     // --- one step while sampling: x = (VDAC, VHOLD) - v_fin follows dx/dt = A x, advanced by

@@ -11,7 +11,8 @@ def params(**over):
     """An ideal die: binary bits of 0.390625 uA, 10 kOhm, no output conductance."""
     p = {f"i_bit{k}": 0.390625e-6 * 2 ** k for k in range(8)}
     p.update({f"g_bit{k}": 0.0 for k in range(8)})
-    p.update(v_ref=0.5, r_load=1e4, c_node0=0.5e-12, c_node_unit=2e-15, c_h=0.46e-12, r_on=3e3, ped_a=1e-4, ped_b=0.0,
+    p.update({f"c_node{n}": 0.5e-12 + 2e-15 * n for n in mf.NODE_KNOTS})
+    p.update(v_ref=0.5, r_load=1e4, c_h=0.46e-12, r_on=3e3, ped_a=1e-4, ped_b=0.0,
              leak_a=0.0, leak_b=0.0, trim_code=8, r_mux=3e3, c_pad=12e-12)
     p.update({f"gain_trim{k}": (74 + k) / (90 - k) for k in range(16)})
     p.update(over)
@@ -44,26 +45,36 @@ def test_capacitance_known():
         mf.capacitance(1 / (1e-4 - 2j * np.pi * f * c), f)
 
 
-def test_node_cap_fit_known():
-    codes = [0, 1, 2, 4, 128, 127, 255]
-    c0, cu, resid = mf.node_cap_fit(codes, [0.3e-12 + 1.5e-15 * n for n in codes])
-    assert c0 == pytest.approx(0.3e-12, rel=1e-9) and cu == pytest.approx(1.5e-15, rel=1e-9)
-    assert resid < 1e-24
-    # a unit term that falls with the code is a negative one; a bit off the line shows
-    _, cu, _ = mf.node_cap_fit([0, 255], [0.5e-12, 0.4e-12])
-    assert cu == pytest.approx(-0.1e-12 / 255, rel=1e-9)
-    caps = [0.3e-12 + 1.5e-15 * n for n in codes]
-    caps[4] += 20e-15
-    assert mf.node_cap_fit(codes, caps)[2] > 10e-15
+def test_node_cap_law():
+    assert mf.NODE_KNOTS == [0, 32, 64, 96, 128, 160, 192, 224, 255]
+    p = params()                                    # 0.5 pF + 2 fF a unit at every knot
+    f = 1e-15
+    assert mf.node_cap(p, [0, 100, 255]) == pytest.approx([500 * f, 700 * f, 1010 * f], rel=1e-9,
+                                                          abs=0)
+    # linear between knots: a knot raised moves its neighbours' spans only
+    p["c_node224"] += 31 * f
+    c = mf.node_cap(p, [192, 208, 224, 240, 255, 128])
+    assert c == pytest.approx([884 * f, 931.5 * f, 979 * f, 980 * f + 15 * f, 1010 * f, 756 * f],
+                              rel=1e-9, abs=0)
+    dev, at = mf.node_cap_deviation(p, [208, 100], [916 * f, 701 * f])
+    assert dev == pytest.approx(15.5 * f, rel=1e-9, abs=0) and at == 208
+    dev, at = mf.node_cap_deviation(p, [100, 208], [720 * f, 931.5 * f])
+    assert dev == pytest.approx(20 * f, rel=1e-9, abs=0) and at == 100
 
 
-@pytest.mark.parametrize("codes, caps", [([0], [1e-12]), ([0, 0], [1e-12, 1e-12]),
-                                         ([0, 256], [1e-12, 1e-12]), ([0, 1.5], [1e-12, 1e-12]),
-                                         ([0, 255], [1e-12, -1e-12]), ([0, 255], [1e-12]),
-                                         ([0, 255], [1e-12, np.nan]), (None, [1e-12, 1e-12])])
-def test_node_cap_fit_refuses(codes, caps):
+def test_node_cap_refuses():
+    for units in (-1, 256, np.nan, "x"):
+        with pytest.raises(ValueError):
+            mf.node_cap(params(), units)
+    for bad in (0.0, -1e-12, np.nan):
+        with pytest.raises(ValueError):
+            mf.node_cap(params(c_node96=bad), 10)
+    p = params()
+    del p["c_node255"]
+    with pytest.raises(KeyError):
+        mf.node_cap(p, 10)
     with pytest.raises(ValueError):
-        mf.node_cap_fit(codes, caps)
+        mf.node_cap_deviation(params(), [1, 2], [1e-12])
 
 
 def test_leak_and_pedestal_fits():

@@ -22,7 +22,8 @@ T_SAMPLE = 100e-9
 def ideal(**over):
     p = {f"i_bit{k}": 0.390625e-6 * 2 ** k for k in range(8)}
     p.update({f"g_bit{k}": 0.0 for k in range(8)})
-    p.update(v_ref=0.5, r_load=1e4, c_node0=0.5e-12, c_node_unit=0.0, c_h=0.46e-12, r_on=3e3, ped_a=-2e-4,
+    p.update({f"c_node{n}": 0.5e-12 for n in mf.NODE_KNOTS})
+    p.update(v_ref=0.5, r_load=1e4, c_h=0.46e-12, r_on=3e3, ped_a=-2e-4,
              ped_b=0.0, leak_a=0.0, leak_b=0.0, trim_code=8, r_mux=3e3, c_pad=12e-12)
     p.update({f"gain_trim{k}": (74 + k) / (90 - k) for k in range(16)})
     p.update(over)
@@ -73,11 +74,12 @@ def test_model_refuses_bad_params(exe, tmp_path):
     good = path.read_text()
     assert run(exe, tmp_path / "missing.params").returncode != 0
     for body in (good.replace("c_h 4.6e-13\n", ""),             # a name missing
-                 good.replace("c_node_unit 0.0\n", ""),         # the node's unit term missing
+                 good.replace("c_node224 5e-13\n", ""),         # a knot of the node missing
                  good.replace("c_node0 5e-13", "c_node0 0.5p"),  # garbled value
                  good.replace("r_on 3000.0", "r_on 3k"),
-                 good.replace("c_node_unit 0.0", "c_node_unit -2e-15"),  # C_node < 0 at 255
-                 good + "c_node 5e-13\n",                        # the old name, no longer known
+                 good.replace("c_node96 5e-13", "c_node96 -5e-13"),  # a negative capacitance
+                 good + "c_node 5e-13\n",                        # no knot's name
+                 good + "c_node100 5e-13\n",
                  good + "r_onn 3000.0\n",                        # unknown name
                  good + "c_pad 1e-12 2e-12\n"):                  # extra field
         assert body != good
@@ -112,8 +114,13 @@ def within(got, want, rel=0.10):
     return abs(got - want) <= rel * abs(want)
 
 
+def node(c0, unit=0.0):
+    """The node's knots on the law c0 + unit n."""
+    return {f"c_node{n}": c0 + unit * n for n in mf.NODE_KNOTS}
+
+
 # large C_H and C_node, so the residue is several LSB; R_on's share of the time constant 1e-3
-STEP = dict(c_node0=1e-12, c_h=2e-12, r_on=10.0, ped_a=0.0, leak_a=0.0)
+STEP = dict(c_h=2e-12, r_on=10.0, ped_a=0.0, leak_a=0.0, **node(1e-12))
 
 
 def test_step_residue_closed_form(exe, tmp_path):
@@ -124,7 +131,7 @@ def test_step_residue_closed_form(exe, tmp_path):
     codes = [0, 0, 255, 255, 255]
     h = held(exe, path, codes)
     got = 255 * L - h[1]                            # against the code's static level
-    dv, c_h, c_n, r = 255 * L, STEP["c_h"], STEP["c_node0"], 1e4
+    dv, c_h, c_n, r = 255 * L, STEP["c_h"], 1e-12, 1e4
     assert got > 5 * L
     assert within(got, residue(dv, c_h, c_n, r))
     assert within(255 * L - h[2], residue(got, c_h, c_n, r))    # the next update takes its share
@@ -134,23 +141,30 @@ def test_step_residue_closed_form(exe, tmp_path):
 
 
 def test_node_law_follows_code(exe, tmp_path):
-    # C_node = c_node0 + c_node_unit code: 0 -> 255 settles against C(255) = 1.22 pF, 255 -> 0
-    # against C(0) = 0.2 pF; either capacitance in place of the other is off by far more than 10%
+    # C_node = 0.2 pF + 4 fF a unit on: 0 -> 255 settles against C(255) = 1.22 pF, 255 -> 0
+    # against C(0) = 0.2 pF and 0 -> 128 against C(128) = 0.712 pF; either end's capacitance in
+    # place of the other is off by far more than 10%
     path = tmp_path / "p.params"
     c0, cu = 0.2e-12, 4e-15
-    mf.write_params(path, ideal(**{**STEP, "c_node0": c0, "c_node_unit": cu}))
-    codes = [0, 0, 255, 255, 0, 0, 0]
+    mf.write_params(path, ideal(**{**STEP, **node(c0, cu)}))
+    codes = [0, 0, 255, 255, 0, 0, 128, 128, 128]
     h = held(exe, path, codes)
-    up, down = h[2] - h[1], h[3] - h[4]             # short of 255, above 0
+    up, down, half = h[2] - h[1], h[3] - h[4], h[6] - h[5]     # short of 255, above 0, short of 128
     dv, c_h, r = 255 * L, STEP["c_h"], 1e4
     c255 = c0 + 255 * cu
     assert within(up, residue(dv, c_h, c255, r)) and within(down, residue(dv, c_h, c0, r))
+    assert within(half, residue(128 * L, c_h, c0 + 128 * cu, r))
     assert not within(up, residue(dv, c_h, c0, r)) and not within(down, residue(dv, c_h, c255, r))
-    # the constant node of the same c_node0 leaves 0 -> 255 as it leaves 255 -> 0
-    mf.write_params(path, ideal(**{**STEP, "c_node0": c0}))
+    # the constant node of C(0) leaves 0 -> 255 as it leaves 255 -> 0
+    mf.write_params(path, ideal(**{**STEP, **node(c0)}))
     flat = held(exe, path, codes)
     assert within(flat[2] - flat[1], residue(dv, c_h, c0, r))
     assert not within(flat[2] - flat[1], up)
+    # one knot moved: the step that lands on it follows, one that lands elsewhere does not
+    mf.write_params(path, ideal(**{**STEP, **node(c0, cu), "c_node255": 2 * c255}))
+    bent = held(exe, path, codes)
+    assert within(bent[2] - bent[1], residue(dv, c_h, 2 * c255, r))
+    assert bent[6] - bent[5] == pytest.approx(half, rel=1e-3)
 
 
 def test_segments_cover_every_code_once():

@@ -11,9 +11,13 @@ import numpy as np
 
 from tools.measure import _array, LSB_V
 
+# The DAC node's knots: the units on at which its capacitance is measured (the model's law is
+# linear in the units on between them).
+NODE_KNOTS = [32 * j for j in range(8)] + [255]
 # The names that model/tdac_model.sv reads (its interface); a file lacking one is refused.
 PARAM_NAMES = ([f"i_bit{k}" for k in range(8)] + [f"g_bit{k}" for k in range(8)]
-               + ["v_ref", "r_load", "c_node0", "c_node_unit", "c_h", "r_on", "ped_a", "ped_b", "leak_a",
+               + [f"c_node{n}" for n in NODE_KNOTS]
+               + ["v_ref", "r_load", "c_h", "r_on", "ped_a", "ped_b", "leak_a",
                   "leak_b", "trim_code"] + [f"gain_trim{k}" for k in range(16)]
                + ["r_mux", "c_pad"])
 # What the bench's `bits` part writes for tools/model_mc.py: a die's bits and load at its trim.
@@ -65,19 +69,26 @@ def capacitance(y_or_v, freq, injected=1.0):
     return c
 
 
-def node_cap_fit(codes, caps):
-    """(c_node0, c_node_unit, largest residual) of the DAC node's law C = c_node0 + c_node_unit n
-    (n the units on: the code), least squares over the probed codes."""
-    n, c = _array(codes, "codes", 2), _array(caps, "caps", 2)
+def node_cap(p, units):
+    """The model's DAC node capacitance (F) at `units` units on: linear in the units on between
+    the knots' c_node<n>."""
+    n = _array(np.atleast_1d(units), "units")
+    if np.any(n < 0) or np.any(n > 255):
+        raise ValueError(f"units: need 0..255, got {n}")
+    c = _array([p[f"c_node{k}"] for k in NODE_KNOTS], "c_node", len(NODE_KNOTS))
+    if not np.all(c > 0):
+        raise ValueError(f"c_node: need positive capacitances, got {c}")
+    return np.interp(n, NODE_KNOTS, c)
+
+
+def node_cap_deviation(p, codes, caps):
+    """(largest abs(measured - node_cap), its code) at codes probed between the knots."""
+    n, c = _array(codes, "codes"), _array(caps, "caps")
     if n.size != c.size:
         raise ValueError(f"codes and caps differ in length ({n.size} vs {c.size})")
-    if np.any(n < 0) or np.any(n > 255) or np.any(n != np.round(n)) or np.ptp(n) <= 0:
-        raise ValueError(f"codes: need two or more different codes 0..255, got {n}")
-    if not np.all(c > 0):
-        raise ValueError(f"caps: need positive capacitances, got {c}")
-    unit, c0 = np.polyfit(n, c, 1)
-    resid = float(np.max(np.abs(c - (c0 + unit * n))))
-    return float(c0), float(unit), resid
+    d = np.abs(c - node_cap(p, n))
+    k = int(np.argmax(d))
+    return float(d[k]), int(n[k])
 
 
 def leak_fit(v_dac, v_hold, i_leak):
