@@ -162,12 +162,9 @@ V_REF = 0.5
 F_C = 10e6        # capacitances: the admittance's imaginary part is C's alone at any frequency;
                   # 10 MHz keeps it far above the conductances' (2 pi f C ~ 30 uS for 0.5 pF)
 F_R = 1e3         # resistances: far below every pole
-# The DAC node's capacitance, at the knots (mf.NODE_KNOTS) and between them, where the law is
-# checked. It bends with the code: an on bit's switch runs near saturation at low levels and
-# hides its common node (bit 7 at code 128, tt: 0.16 V across it), and in triode at high ones
-# puts it on IOUT (21 mV at 255). At tt C_node is 0.38 pF at code 0, 0.42 at 128 and 0.81 at
-# 255: neither a line in the units on nor per-bit terms hold (C(127) + C(128) - C(0) = 0.46 pF),
-# while codes 127 and 128 read 0.7 fF apart.
+# The DAC node's capacitance at the knots (mf.NODE_KNOTS), and between them to check the law. It
+# bends with the code (an on bit's switch hides its common node near saturation, shows it in
+# triode), so neither a line in the units on nor per-bit terms hold (doc/failures.md).
 C_CHECKS = [16, 127, 144, 191, 208, 240, 254]
 # eight levels over the range: the pedestal bends with the level (the nfet and pfet halves' charges
 # trade places), so the model's line is fitted over all of it

@@ -1,16 +1,4 @@
-"""model_steps: the model against the transistors on whole's steps.
-
-Row: model_steps (tt; stretch at ss_cold). Prints step_err_lsb (worst abs(model - transistors) of
-the held level over the updates of benches/whole.py's CODES: full scale both ways, the major
-carries, 1-LSB steps), peak_update and peak_code (where it is worst), and for each of the two
-residue_model_lsb and residue_transistors_lsb: the held level after 0 -> 255 less the one after
-254 -> 255, negative when the step is left short.
-
-Two parts side by side, one thread each, each in its own folder under $SIGNOFF_DIR: params
-(benches/model.py's parameter session, the same function) and steps (the transistors, tdac_core
-through its D pins and PHI, as model.py's segments run them, from the operating point of code 0
-with PHI high). The model then runs the same codes in Icarus.
-"""
+"""model_steps: the model against the transistors on whole's steps."""
 import os
 import shutil
 import sys
@@ -25,6 +13,7 @@ SEQUENCE = [0] + CODES + [CODES[-1]]
 
 
 def main():
+    # the parameter session and the transistor run side by side, one thread each
     folders = model.run_parts(["params", "steps"], script=__file__, jobs=2)
     top = env("SIGNOFF_DIR")
     params = os.path.join(top, "tdac_model.params")
@@ -43,6 +32,7 @@ def main():
         f.write("update,code,model_v,transistors_v,err_lsb\n")
         for u, (c, m, t) in enumerate(zip(CODES, held, trans), 1):
             f.write(f"{u},{c},{m:.9f},{t:.9f},{(m - t) / mf.LSB_V:.5f}\n")
+    # residues: held after 0 -> 255 less held after 254 -> 255, negative when left short
     report(step_err_lsb=err, peak_update=n + 1, peak_code=CODES[n],
            residue_model_lsb=mf.residue_lsb(SEQUENCE[:-1], held),
            residue_transistors_lsb=mf.residue_lsb(SEQUENCE[:-1], trans), trim_code=trim)

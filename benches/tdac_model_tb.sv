@@ -1,13 +1,10 @@
 // tdac_model_tb: the model through a list of codes at 5 MHz
-//
-// The transistor runs' timing (benches/tdac_bench.py): update n starts at 20 ns + n 200 ns;
-// PHI falls there, the code changes 5 ns later, PHI rises 100 ns after the start. Line n of
-// +codes=FILE is update n's code. The model starts at rest on code 0 with PHI high, so line 0 is
-// 0, a lead-in. The held level of update n = 1 .. N-2 is VHOLD 95 ns into update n + 1, printed
-// as `held N CODE VOLTS`. +params=FILE (the model's parameters) and +trim=K (the die's trim).
 `timescale 1ns/1ps
 module tdac_model_tb;
+    // the transistor runs' update (benches/tdac_bench.py): PHI falls at its start, the code
+    // changes 5 ns later, PHI rises 100 ns after the start
     localparam real T_FIRST = 20.0, T_UPDATE = 200.0, T_CODE = 5.0, T_SETTLE = 100.0;
+    // a code's held level: VHOLD 95 ns into the next update
     localparam real T_READ = T_SETTLE - 5.0;
     localparam int  MAX_UPDATES = 4096;
 
@@ -23,7 +20,8 @@ module tdac_model_tb;
     tdac_model dut (.D(D), .TRIM(TRIM), .PHI(PHI), .MUXEN(MUXEN), .VDAC(VDAC), .VHOLD(VHOLD),
                     .ATEST(ATEST));
 
-    // read the codes: one integer 0..255 a line, nothing else
+    // +codes=FILE: update n's code on line n, 0..255; line 0 is a lead-in at 0, the code the
+    // model starts at rest on
     task automatic read_codes();
         string line, rest;
         if (!$value$plusargs("codes=%s", file))
@@ -48,6 +46,7 @@ module tdac_model_tb;
             $fatal(1, "tdac_model_tb: no +trim=K (0..15)");
         TRIM = trim[3:0];
         read_codes();
+        // `held N CODE VOLTS` for updates 1 .. N-2
         #(T_FIRST);
         for (n = 0; n < count; n++) begin
             PHI = 1'b0;
