@@ -3,7 +3,7 @@ tdac: design review table
 
 One row for each finding of the reviews of tdac: the review of the plan (R1-R9), the second review
 of the plan (cases 1-2), the review of the first cut (A-H), and of the review of the built
-specification and its second reading the findings taken up so far (I, J, O, R, T; the others are
+specification and its second reading the findings taken up so far (I, J, O, R, T, U; the others are
 listed in signoff/pending). Each row names the run or test that
 covers the finding and its result. Every figure says whether it comes from the schematic or the
 extracted array, and names its run: (sim) is a ``signoff sim`` run made while building
@@ -237,3 +237,16 @@ other blocks as schematics (only the array is drawn).
        doc/failures.md, items 45-46; runs/pedestal.md)
      - ped_max_mv 0.157 / 0.079 / 0.206 mV at tt / ss_cold / ff_hot, bow 0.218 mV at ff_hot (drawn, CI), against
        0.62-0.86 mV on the core before. Met
+   * - U
+     - the model's agreement row sees only 1-LSB steps
+     - bench model_steps: whole's codes (full scale both ways, the major carries, 1-LSB steps)
+       through the model and through tdac_core, the model's parameters from model.py's own
+       parameter session; project row model_steps at tt (<= 0.25 LSB), a stretch row at ss_cold;
+       the model's node capacitance a table of the units on from the array's AC probe; the fault
+       bits_crossed aimed at model_steps; tests/test_model_sv.py: a 0 -> 255 step against the
+       closed form within 10% (tau x 2 and C_H, C_node swapped shown to fail), the node's law
+       followed code by code (doc/failures.md, items 52-54; runs/model_steps.md)
+     - step_err_lsb 0.070 at tt, 0.081 at ss_cold (drawn, sim); residue after 0 -> 255 model /
+       transistors -0.018 / -0.001 LSB at tt, -0.063 / +0.003 at ss_cold; bits_crossed 63.8 LSB
+       (row missed); model.max_err_lsb 0.0215 at tt. Met; the model's node follows the code, not
+       the level (item 54, open)

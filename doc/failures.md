@@ -418,3 +418,32 @@ said), its cause, and the fix. Newest last.
     listed, and the datasheet limits a receiver's kick-back to 0.25 fC a decision (a buffer or
     preamplifier before its latch). The bench's own first-cut failures (a PMOS latch stuck on one
     answer, RX moved by the kick through 1 kOhm, trtol 25 breaking decisions) are in runs/kick.md.
+
+## The model on steps (design-review finding U)
+
+52. **The model's node was one capacitance, and its agreement row ran only the ramp.** The
+    model took C_node at code 128 for every code, and model.max_err_lsb runs codes 0..255 in
+    order, where each sample phase starts one LSB from its level: C_node, C_H or R_on zeroed or
+    doubled left the row near 0.10 LSB. Fix: bench model_steps runs whole's codes (full scale,
+    the major carries) through model and transistors (runs/model_steps.md), and the node's
+    capacitance follows the code. The array's AC probe showed that neither a line in the units
+    on (largest residual 0.11 pF at tt) nor per-bit terms hold (C(127) + C(128) - C(0) = 0.46 pF
+    against C(255) = 0.81 pF): an on bit's switch hides its common node near saturation (bit 7
+    at code 128: 0.16 V across it) and puts it on IOUT in triode (21 mV at 255). The law is a
+    table of the units on, knots every 32 and at 255, linear between (within 10.5 fF at the
+    codes checked).
+53. **The model's step split the node and C_H.** While sampling, each 50 ps step moved the node
+    with VHOLD held, then VHOLD with the node held. Where R_on C_H is near or under the step the
+    two trade charge wrongly: a 0 -> 255 step with R_on 10 Ohm, C_H 2 pF and C_node 1 pF left
+    0.160 V against the closed form's 0.0237 V (0.3% off at R_on 3 kOhm). Fix: while sampling
+    the node and C_H advance together, by the two modes of their network (exact for a step in
+    which code and PHI stand); tests/test_model_sv.py holds it to the closed form.
+54. **Open: the model's node follows the code, the transistors' follows the level.** After
+    0 -> 255 the model leaves -0.063 LSB at ss_cold (-0.018 at tt) against the transistors'
+    +0.003 (-0.001): it takes the settled level's C_node (0.84 pF) for the whole sample phase,
+    while the node recovers from ~0.3 V below it, where the switches are less deep in triode
+    and C_node is lower (0.46-0.51 pF at codes 160-192 at ss_cold). With
+    C(128)'s value at every knot the model leaves -0.004 LSB. It is the largest update at
+    ss_cold (0.081 LSB against the row's 0.25, a stretch row there). A law in the node's
+    present level and the units on (each on unit's share of C_node at the level the node stands
+    at) would follow it; not built.
