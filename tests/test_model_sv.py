@@ -165,6 +165,13 @@ def test_node_law_follows_code(exe, tmp_path):
     bent = held(exe, path, codes)
     assert within(bent[2] - bent[1], residue(dv, c_h, 2 * c255, r))
     assert bent[6] - bent[5] == pytest.approx(half, rel=1e-3)
+    # between knots the law is linear in the units on: 200 lies a quarter of the way from 192
+    c192, c224 = c0 + 192 * cu, 2 * (c0 + 224 * cu)
+    mf.write_params(path, ideal(**{**STEP, **node(c0, cu), "c_node224": c224}))
+    mid = held(exe, path, [0, 0, 200, 200, 200])
+    want = residue(200 * L, c_h, c192 + (c224 - c192) / 4, r)
+    assert within(mid[2] - mid[1], want)
+    assert not within(mid[2] - mid[1], residue(200 * L, c_h, c0 + 200 * cu, r))
 
 
 def test_segments_cover_every_code_once():
