@@ -23,9 +23,14 @@ overshoot and the bias lines' recovery to the DC solution; the level is read at 
 falls on a corner of the code source. With the gate tables the code rises as a ramp with a corner
 at every whole code and the gates move in the first tenth of each code (~23 Newton iterations a
 code at tt); through the drivers the code steps in 10 ns and is read just before its next step
-(~56 a code). A DC sweep falls into gmin stepping (item 20). Operating points at codes 0, 127, 128
-and 255 give static_check_uv, the largest difference from the sweep's readings. The levels go to
-levels.txt in the run folder (the datasheet's DNL plot).
+(~56 a code). Branch currents converge to 100 pA, as in every other transient of the project
+(tdac_bench.TRAN_ABSTOL). A DC sweep, in the kit's compatibility mode, solves each point from
+scratch (items 20, 52). After code 255 the sweep steps back to code 0: static_check_uv, the largest
+difference from operating points, compares that last reading with the transient's own operating
+point at t = 0 (code 0), and the readings at 127, 128 and 255 with an operating point each. Every
+operating point of the session goes straight to dynamic gmin stepping with a factor of 3 a step
+(noopiter, gminfactor=3: 110-260 Newton iterations in place of up to ~420, the same solution;
+item 52). The levels go to levels.txt in the run folder (the datasheet's DNL plot).
 One session a die: the tester's replay first (benches/tdac_bench.py), then the sweep.
 """
 import os
@@ -35,7 +40,7 @@ import numpy as np
 import tdac_bench
 from tdac_bench import (argv_includes, env, array_is_drawn, COMPARATOR_AND_PAD, CORE, corner,
                         MSB_C, MSB_CAS, MSB_SRC, MSB_X, replay, report, run, Session, SpiceError,
-                        supply_lines)
+                        supply_lines, TRAN_ABSTOL)
 from tools.measure import dnl_inl, samples_at
 
 HOLD = 4e-6                              # time at each code (s)
@@ -43,35 +48,39 @@ STEP = 1e-6                              # largest timestep (s): HOLD/4, no reje
 EDGE = (0.02, 0.06, 0.10)                # gate moves, in codes after the whole code (docstring)
 D_STEP = 10e-9                           # drivers: the code's step from one code to the next (s)
 D_EDGE = (0.2, 0.8)                      # drivers: D moves over this part of the step
-CHECK = (0, 127, 128, 255)               # codes also solved as operating points
+CHECK = (0, 127, 128, 255)               # codes checked against operating points
+ORDER = list(range(256)) + [0]           # the sweep's codes: 0..255, then back to 0 for the check
+# operating points: straight to dynamic gmin stepping, a factor of 3 a step (doc/failures.md 52)
+OP_OPTIONS = ("noopiter", "gminfactor=3")
 
 
 def gate_table(k, on):
-    """(code, level 0..1) corners of SWk (on=False) or SWBk (on=True) against the code.
-    Bit k switches on: SW falls over +0.02..+0.06, then SWB rises over +0.06..+0.10; switching
-    off, SWB falls first and SW rises after, so at mid-step both switches are on."""
+    """(position, level 0..1) corners of SWk (on=False) or SWBk (on=True) along ORDER: at position
+    i the gates hold code ORDER[i]. Bit k switches on: SW falls over +0.02..+0.06, then SWB rises
+    over +0.06..+0.10; switching off, SWB falls first and SW rises after, so at mid-step both
+    switches are on."""
     e1, e2, e3 = EDGE
     pts = []
-    for c in range(256):
+    for i, c in enumerate(ORDER):
         b = (c >> k) & 1
         level = b if on else 1 - b
-        pts.append((c, level))
-        if c == 255:
+        pts.append((i, level))
+        if i == len(ORDER) - 1:
             break
-        nb = ((c + 1) >> k) & 1
+        nb = (ORDER[i + 1] >> k) & 1
         if nb == b:
             continue
         falling_first = (b == 0) != on   # the gate that turns its switch on moves first
         nl = nb if on else 1 - nb
         if falling_first:
-            pts += [(c + e1, level), (c + e2, nl)]
+            pts += [(i + e1, level), (i + e2, nl)]
         else:
-            pts += [(c + e2, level), (c + e3, nl)]
+            pts += [(i + e2, level), (i + e3, nl)]
     return pts
 
 
 def circuit(vdd):
-    ramp = " ".join(f"{c * HOLD:.6e} {c}" for c in range(256))
+    ramp = " ".join(f"{i * HOLD:.6e} {i}" for i in range(len(ORDER)))
     lines = supply_lines(vdd) + ["Iref vdd iref 10u", "Rref iref 0 100meg",
                                  f"Vcode code 0 DC 0 PWL({ramp})"]
     for b in range(4):
@@ -94,25 +103,26 @@ def circuit(vdd):
 
 
 def d_table(k):
-    """(code, level 0..1) corners of Dk against the code: bit k of the code, moving over D_EDGE
-    of each step where it changes."""
+    """(position, level 0..1) corners of Dk along ORDER: bit k of the code at each position, moving
+    over D_EDGE of each step where it changes."""
     e1, e2 = D_EDGE
     pts = []
-    for c in range(256):
+    for i, c in enumerate(ORDER):
         b = (c >> k) & 1
-        pts.append((c, b))
-        if c < 255 and ((c + 1) >> k) & 1 != b:
-            pts += [(c + e1, b), (c + e2, 1 - b)]
+        pts.append((i, b))
+        if i < len(ORDER) - 1 and (ORDER[i + 1] >> k) & 1 != b:
+            pts += [(i + e1, b), (i + e2, 1 - b)]
     return pts
 
 
 def core_circuit(vdd):
     """tdac_core with tdac_bench's drives and loads; D0..D7 from the code (a step every HOLD)."""
-    steps = " ".join(f"{c * HOLD:.9e} {c - 1} {c * HOLD + D_STEP:.9e} {c}" for c in range(1, 256))
+    n = len(ORDER)
+    steps = " ".join(f"{i * HOLD:.9e} {i - 1} {i * HOLD + D_STEP:.9e} {i}" for i in range(1, n))
     drives = {f"d{k}": "v(vdd)*pwl(v(code), " + ", ".join(f"{c:g}, {v:g}" for c, v in d_table(k))
               + ")" for k in range(8)}
     return (tdac_bench.circuit(vdd, drives=drives)
-            + f"\nVcode code 0 DC 0 PWL(0 0 {steps} {256 * HOLD:.9e} 255)\n")
+            + f"\nVcode code 0 DC 0 PWL(0 0 {steps} {n * HOLD:.9e} {n - 1})\n")
 
 
 def tester_state(s, vdd):
@@ -149,6 +159,30 @@ def nearest_gap(t, times):
     return float(np.minimum(np.abs(t[i] - times), np.abs(t[i - 1] - times)).max())
 
 
+def read_times(drivers):
+    """The time of each position of ORDER's reading: with the gate tables at its corner, i HOLD;
+    through the drivers just before the next step, (i + 1) HOLD."""
+    return (np.arange(len(ORDER)) + (1 if drivers else 0)) * HOLD
+
+
+def static_check(readings, t0_op, ops):
+    """The largest difference (V) between the sweep and operating points. readings: the level at
+    each position of ORDER; t0_op: the transient's operating point at t = 0 (code 0); ops: code ->
+    operating point for the other codes of CHECK. Code 0 is checked at its last position, after
+    the step back from 255, so that no term compares the operating point at t = 0 with itself."""
+    if len(readings) != len(ORDER):
+        raise ValueError(f"{len(readings)} readings for {len(ORDER)} positions")
+    last = {c: readings[i] for i, c in enumerate(ORDER)}   # the later reading where one repeats
+    want = {**ops, 0: t0_op}
+    missing = [c for c in CHECK if c not in want]
+    if missing:
+        raise ValueError(f"no operating point at codes {missing}")
+    diffs = [abs(float(last[c]) - float(want[c])) for c in CHECK]
+    if not np.all(np.isfinite(diffs)):
+        raise ValueError(f"a reading or operating point is not finite: {diffs}")
+    return max(diffs)
+
+
 def main(includes=(), drivers=False):
     """includes: SPICE files that the session reads after $SIGNOFF_NETLIST (the other blocks'
     schematics, where the configuration lists the array alone). drivers: the circuit through
@@ -163,6 +197,8 @@ def main(includes=(), drivers=False):
     s = Session("sweep", text, includes=includes)
     iout = f"v({top}iout)"
     try:
+        for opt in OP_OPTIONS:
+            s.cmd(f"option {opt}")
         k, v8 = replay(s, vdd, temp, *states)
         s.alter_dc("vcode", 255)
         s.cmd("op")
@@ -175,28 +211,28 @@ def main(includes=(), drivers=False):
         }
         ops = {255: op["v_iout_255"]}
         for c in CHECK:
-            if c not in ops:
+            if c not in ops and c != 0:   # code 0: the transient's own operating point
                 s.alter_dc("vcode", c)
                 s.cmd("op")
                 ops[c] = s.value(iout)
         s.alter_dc("vcode", 0)
         s.save([iout])
         s.cmd("option method=gear maxord=1 trtol=1000")
-        tstop = (256 if drivers else 255) * HOLD
-        s.cmd(f"tran 10n {tstop:.9e} 0 {STEP:.4e}")
+        s.cmd(f"option abstol={TRAN_ABSTOL!r}")
+        reads = read_times(drivers)
+        s.cmd(f"tran 10n {reads[-1]:.9e} 0 {STEP:.4e}")
         data = s.waves([iout], "sweep.txt")
     finally:
         s.close()
     t = data[:, 0]
-    # gate tables: code c at its corner c HOLD; drivers: just before the step to c + 1
-    reads = (np.arange(256) + (1 if drivers else 0)) * HOLD
-    if t[-1] < reads[-1] * (1 - 1e-9):
-        raise SpiceError(f"the transient stopped at {t[-1]:.3e} s")
+    if t[0] != 0 or t[-1] < reads[-1] * (1 - 1e-9):
+        raise SpiceError(f"the transient ran {t[0]:.3e}..{t[-1]:.3e} s of 0..{reads[-1]:.3e} s")
     gap = nearest_gap(t, reads)
     if gap > 1e-6 * HOLD:
         raise SpiceError(f"a reading falls {gap:.3e} s from the nearest timestep")
-    v = samples_at(t, data[:, 1], np.minimum(reads, t[-1]))
-    check_uv = max(abs(v[c] - ops[c]) for c in CHECK) * 1e6
+    readings = samples_at(t, data[:, 1], np.minimum(reads, t[-1]))
+    v = readings[:256]   # codes 0..255, the first time each is met
+    check_uv = static_check(readings, data[0, 1], ops) * 1e6
     dnl, inl, _, _ = dnl_inl(v)
     with open(os.path.join(env("SIGNOFF_DIR"), "levels.txt"), "w") as f:
         f.write("# static level of IOUT at each code (V), read from the sweep\n"
