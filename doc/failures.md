@@ -418,3 +418,26 @@ said), its cause, and the fix. Newest last.
     listed, and the datasheet limits a receiver's kick-back to 0.25 fC a decision (a buffer or
     preamplifier before its latch). The bench's own first-cut failures (a PMOS latch stuck on one
     answer, RX moved by the kick through 1 kOhm, trtol 25 breaking decisions) are in runs/kick.md.
+
+## The sweep's cost (design-review finding P3)
+
+52. **The sweep's cost a die, not halved.** Seen: 91 sweep dies took ~95 of CI's 203
+    core-minutes (runs/ci.md); on one die at tt (runs/sweep.md, last section) every operating point
+    spent ~100 Newton iterations on a direct attempt that fails and ~300 in dynamic gmin stepping
+    with ngspice's factor of 10 (~1,800 of the die's ~8,400 iterations), and the transient ~23 a
+    code. The code-0 term of static_check_uv compared the transient's operating point at t = 0 with
+    a second operating point at code 0, the same computation, so it could not fail. Fix: every
+    operating point of the session goes straight to gmin stepping with a factor of 3 (noopiter,
+    gminfactor=3: ~110-260 iterations, every node but the leakage-held VHOLD and its comparator
+    within 0.2 nV, the same trim codes); the transient converges branch currents to 100 pA
+    (TRAN_ABSTOL, as every other transient: -6% iterations); after 255 the sweep steps back to
+    code 0 and that reading is checked against the transient's own operating point. 8-18% less a
+    die (tt 14.4 -> 11.8 s side by side), the levels within 0.08 uV (array_sweep 0.37 uV). Cause of
+    what is left: a bit flip costs ~9 Newton iterations above the two that any step needs, and VBC
+    recovers with tau ~0.7-1.4 us from the kick of every carry (at ff_hot near full scale of every
+    flip), so a code keeps its 4 us in 7 steps. Not taken (each measured): holds of 2.5 us where no
+    bit above 3 flips (-17% of the transient, 2-4.5 uV off operating points at ff_hot); a DC sweep
+    with ngspice's HSPICE flag turned off behind the kit's mode (-19% at tt, but reltol 1e-6 for
+    Newton's tolerance and 56 points in gmin stepping at ss_cold, where VHOLD is held by leakage
+    alone); one-step switch swaps in 10 us steps (more exact, but 103 rejected steps at ss_cold);
+    device bypass (a false operating point, 1.56 V at code 0). Open: signoff/pending, ci-time.
