@@ -438,6 +438,6 @@ said), its cause, and the fix. Newest last.
     flip), so a code keeps its 4 us in 7 steps. Not taken (each measured): holds of 2.5 us where no
     bit above 3 flips (-17% of the transient, 2-4.5 uV off operating points at ff_hot); a DC sweep
     with ngspice's HSPICE flag turned off behind the kit's mode (-19% at tt, but reltol 1e-6 for
-    Newton's tolerance and 56 points in gmin stepping at ss_cold, where VHOLD is held by leakage
-    alone); one-step switch swaps in 10 us steps (more exact, but 103 rejected steps at ss_cold);
+    Newton's tolerance and 56 points in gmin stepping at ss_cold, 53 with VHOLD on a diagnostic
+    1 GOhm); one-step switch swaps in 10 us steps (more exact, but 103 rejected steps at ss_cold);
     device bypass (a false operating point, 1.56 V at code 0). Open: signoff/pending, ci-time.

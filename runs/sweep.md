@@ -183,9 +183,10 @@ flag off (tt unless said):
 
 A point where the incoming switch turns on took 6.0 iterations, one where switches turn off 11.6.
 VHOLD, left to leakage with the sample switch open, costs most of the DC sweep's iterations at low
-codes and its fallbacks at ss_cold; it is not what sends the operating points into gmin stepping
-(with the diagnostic 1 GOhm they still fall back, ~100 iterations fewer). Not taken: the DC sweep
-needs the flag turned off behind the kit's mode, tight reltol, and fails at ss_cold.
+codes at tt, but neither the fallbacks at ss_cold (53 of the 56 stay with the diagnostic 1 GOhm on
+VHOLD; 50 with 1 MOhm on ATEST too) nor what sends the operating points into gmin stepping (with
+the diagnostic 1 GOhm they still fall back, ~100 iterations fewer). Not taken: the DC sweep needs
+the flag turned off behind the kit's mode, tight reltol, and fails at ss_cold.
 
 Taken (benches/sweep.py): the operating points' options, abstol 1e-10 in the transient, and the
 step back to code 0 after 255. Before it the code-0 term of static_check_uv compared the
