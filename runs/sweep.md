@@ -146,6 +146,7 @@ The sweep (tt nominal unless said):
 | hold 15 us, steps 10 us, edges 0.02/0.10/0.20 | 11,452 | 1,284 (42) | 1.0 uV | | rejected steps |
 | hold 1.5 us, steps 1 us (4-5 steps a code), several edges, reltol 1e-3 or 1e-5 | 5,173-9,450 | 1,125-1,200 (3-21) | 7.4-10.6 uV | | VBC not settled |
 | hold 16 us, steps 4 us | 6,458 | 1,819 (5) | 0.95 uV | | |
+| hold 6 us, steps 2 us (6 steps a code), gates at 0.16-0.8 us | tt 5,651, ff_hot 6,009, ss_cold 5,596 | ~1,550 (1-4) | 0.28 / 1.51 / 0.13 uV | 0.80 / 2.93 / 0.34 uV | -4% at tt: not taken |
 | holds by the highest bit flipped: 2.5 us (5 steps) to bit 5, 4 us above | 4,857 | 1,293 (0) | 1.91 uV | | bit-5 carries |
 | **the same, 2.5 us to bit 3** | **4,911** | **1,317 (0)** | **0.50 uV** | | **tt; not taken:** |
 | the same, ss_cold nominal, sample 2 | 5,123-5,150 | 1,329-1,333 (3-4) | 0.27 uV | | |
