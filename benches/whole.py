@@ -11,20 +11,22 @@ The circuit: tdac_core (spice/tdac_core.sp) with tdac_ctrl, synthesised to sky13
 pin is driven through 1 kOhm with 0.5 ns edges; ATEST carries pad, cable and tester; VHOLD drives
 the comparator pair (benches/tdac_bench.py).
 The tester is replayed through the logic's own test mode, at the step where the counter holds 255:
-the eight counter flip-flops start at 255 (an initial condition on each slave latch, RST_N high),
-TEST_EN goes high, so D = 255 with PHI and MUXEN high, and after 2.5 us for the pad (12 pF behind
-~11 kOhm) to settle ATEST is read at 27 C, 1.80 V, trim 8. Counting up to 255 on TCLK in the
-transient was tried and took over 15 minutes (255 full array switchings; doc/failures.md); the
-counting itself is shown by benches/ctrl_smoke.sp. tools/trim.py picks the code; the run's corner
-and normal mode follow in the same session: a reset, then 20 updates, each code held and read
-95 ns into the next update's hold phase.
+the eight counter flip-flops start at 255 (an initial condition on each slave latch, RST_N high)
+and TEST_EN is high from t = 0, so D = 255 with PHI and MUXEN high at the operating point, where
+the pad (12 pF behind ~11 kOhm) has settled: the tester reads ATEST as DC. A 100 ns transient from
+that operating point shows the counter holding 255 (D0..D7 on their rails at every timepoint), PHI
+and MUXEN high and ATEST steady (within 1 uV); its last ATEST is the reading, at 27 C, 1.80 V,
+trim 8. Counting up to 255 on TCLK in the transient was tried and took over 15 minutes (255 full
+array switchings; doc/failures.md); the counting itself is shown by benches/ctrl_smoke.sp.
+tools/trim.py picks the code; the run's corner and normal mode follow in the same session: a
+reset, then 20 updates, each code held and read 95 ns into the next update's hold phase.
 """
 import os
 
 from tdac_bench import (alter_pwl, COMPARATOR_AND_PAD, CORE, corner, MSB_C, MSB_X, supply_lines,
                         replay, report, ROOT, run, Session, SpiceError, T_SETTLE, TESTER_VDD,
                         transient, update_start, update_waves)
-from tools.measure import mean_power_uw, samples_at, track_err_lsb
+from tools.measure import bit_codes, mean_power_uw, samples_at, steady_level, track_err_lsb
 
 LOGIC = os.path.join(ROOT, "build", "logic", "tdac_ctrl.spice")
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
@@ -37,7 +39,9 @@ def msb_nodes():
 # full-scale, major-carry (127/128, 63/64, 191/192) and 1-LSB steps; codes 0 and 255 for the line
 CODES = [0, 255, 0, 127, 128, 127, 128, 129, 255, 254, 255, 0, 1, 0, 64, 63, 192, 191, 255, 0]
 
-T_PAD = 2.5e-6
+# the tester's reading: a transient from the test-mode operating point, ATEST within 1 uV
+T_TESTER = 100e-9
+TESTER_STEADY_V = 1e-6
 
 
 def counter_ic(vdd):
@@ -80,6 +84,20 @@ def set_waves(s, waves, vdd, starts=None):
         alter_pwl(s, f"vw{p}", waves.get(p, []), vdd, (starts or {}).get(p, 0))
 
 
+def read_tester(s, vdd=TESTER_VDD):
+    """ATEST at the end of a short transient from the test-mode operating point, once the
+    counter is seen to hold 255, PHI and MUXEN high and ATEST steady."""
+    bits = [f"v(d{k})" for k in range(8)]
+    data = transient(s, T_TESTER, ["v(atest)", *bits, "v(phi)", "v(muxen)"], "tester.txt",
+                     tmax=5e-9)
+    codes = bit_codes(data[:, 2:10], vdd)
+    if not (codes == 255).all():
+        raise SpiceError(f"the counter left 255 in the tester's read (codes {sorted(set(codes))})")
+    if data[:, 10:12].min() < 0.9 * vdd:
+        raise SpiceError("PHI or MUXEN fell in the tester's read")
+    return steady_level(data[:, 0], data[:, 1], TESTER_STEADY_V)[0]
+
+
 def main():
     for path in (LOGIC, CELLS):
         if not os.path.isfile(path):
@@ -89,10 +107,10 @@ def main():
     try:
         k, v8 = replay(
             s, vdd, temp,
-            tester_state=lambda s, v: set_waves(s, {"test_en": [(5e-9, 1)]}, v, starts={"rst_n": 1}),
+            tester_state=lambda s, v: set_waves(s, {}, v, starts={"rst_n": 1, "test_en": 1}),
             run_state=lambda s, v: set_waves(s, normal_waves(), v),
-            read=lambda s: float(transient(s, T_PAD, ["v(atest)"], "tester.txt", tmax=5e-9)[-1, 1]))
-        t_stop = update_start(len(CODES) + 1)
+            read=read_tester)
+        t_stop = update_start(len(CODES)) + T_SETTLE   # 5 ns after the last reading
         data = transient(s, t_stop, ["v(vhold)", "i(vsup)", "v(xcore.iout)",
                                      *msb_nodes()], "whole.txt")
         v_iref = s.value("v(iref)[0]")  # at t = 0: the run's corner

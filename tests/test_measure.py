@@ -260,3 +260,58 @@ def test_pedestal_summary_bad_input():
                   ([0.0, 0.5], "ab")):
         with pytest.raises(ValueError):
             m.pedestal_summary(lv, p)
+
+
+# --- bit_codes ---
+def pins(codes, vdd=1.8, lo=0.01, hi=0.99):
+    """Rows of D0..D7 levels for codes, D0 first."""
+    return np.array([[(hi if (c >> k) & 1 else lo) * vdd for k in range(8)] for c in codes])
+
+
+def test_bit_codes_known_answer():
+    assert list(m.bit_codes(pins([255, 0, 0xA5]), 1.8)) == [255, 0, 0xA5]
+    # D0 is the least significant pin: the same levels read D7 first give 0xD0 for 0x0B
+    assert list(m.bit_codes(pins([0x0B])[:, ::-1], 1.8)) == [0xD0]
+    # 91% and 9% of vdd count; judged against the vdd given (1.62 V levels read at 1.8 V fail)
+    assert list(m.bit_codes(pins([0x0F], 1.62, 0.09, 0.91), 1.62)) == [0x0F]
+    with pytest.raises(ValueError):
+        m.bit_codes(pins([0x0F], 1.62, 0.09, 0.91), 1.8)
+
+
+def test_bit_codes_bad_input():
+    good = pins([255, 255])
+    half = good.copy()
+    half[1, 3] = 0.9  # D3 at half the supply
+    for bits, vdd in ((half, 1.8), (good[:, :7], 1.8), (good[0], 1.8), (good[:0], 1.8),
+                      (np.where(good > 1, np.nan, good), 1.8), (good, 0.0), (good, None),
+                      ("abc", 1.8)):
+        with pytest.raises(ValueError):
+            m.bit_codes(bits, vdd)
+
+
+# --- steady_level ---
+def test_steady_level_known_answer():
+    t = np.linspace(0, 100e-9, 101)
+    v = 0.99 + 0.4e-6 * np.sin(2 * np.pi * t / 100e-9)  # +-0.4 uV about 0.99 V
+    last, move = m.steady_level(t, v, 1e-6)
+    assert last == pytest.approx(0.99, abs=1e-9) and move == pytest.approx(0.4e-6, rel=1e-3)
+    with pytest.raises(ValueError):   # the same run against 0.2 uV
+        m.steady_level(t, v, 0.2e-6)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_steady_level_drift_either_way(sign):
+    t = np.linspace(0, 100e-9, 101)
+    v = 0.5 + sign * 3e-6 * t / 100e-9   # 3 uV over the run, up or down
+    assert m.steady_level(t, v, 5e-6)[1] == pytest.approx(3e-6, rel=1e-9)
+    with pytest.raises(ValueError):
+        m.steady_level(t, v, 2e-6)
+
+
+def test_steady_level_bad_input():
+    t = np.linspace(0, 100e-9, 11)
+    v = np.full_like(t, 0.5)
+    for args in ((t, v, 0.0), (t, v, np.nan), (t, v[:-1], 1e-6), (t[::-1], v, 1e-6),
+                 (t, np.where(t > 50e-9, np.nan, v), 1e-6), (t[:1], v[:1], 1e-6), (t, v, "x")):
+        with pytest.raises(ValueError):
+            m.steady_level(*args)

@@ -250,3 +250,35 @@ def pedestal_summary(levels, peds_mv):
         raise ValueError("levels are not in rising order")
     i, worst = worst_magnitude(p)
     return abs(worst), float(p.max() - p.min()), float(p[0]), float(levels[i])
+
+
+def bit_codes(bits, vdd):
+    """The code on logic pins D0..D7 at each sample: bits is one row per sample, one column per
+    pin with D0 first; a pin counts 1 above 90% of vdd and 0 below 10%, and a pin between the
+    two is an error (a logic level still moving or undecided)."""
+    try:
+        b = np.asarray(bits, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("bits: not numeric") from None
+    vdd = _scalar(vdd, "vdd")
+    if b.ndim != 2 or b.shape[0] < 1 or b.shape[1] != 8:
+        raise ValueError(f"bits: need one row per sample of 8 pins, got shape {b.shape}")
+    if not np.all(np.isfinite(b)) or vdd <= 0:
+        raise ValueError("bits: contains NaN or inf, or vdd is not positive")
+    high, low = b > 0.9 * vdd, b < 0.1 * vdd
+    if not np.all(high | low):
+        raise ValueError("bits: a pin sits between 10% and 90% of vdd")
+    return high.astype(int) @ (1 << np.arange(8))
+
+
+def steady_level(t, v, tol):
+    """v at the end of t and the largest |v - v(t[0])| over the run; raise ValueError if that
+    move is larger than tol (V)."""
+    t, v = _waveform(t, v)
+    tol = _scalar(tol, "tol")
+    if tol <= 0:
+        raise ValueError(f"tol must be positive, got {tol}")
+    move = float(np.max(np.abs(v - v[0])))
+    if move > tol:
+        raise ValueError(f"the level moved {move:.3g} V (more than {tol:.3g} V)")
+    return float(v[-1]), move

@@ -418,3 +418,16 @@ said), its cause, and the fix. Newest last.
     listed, and the datasheet limits a receiver's kick-back to 0.25 fC a decision (a buffer or
     preamplifier before its latch). The bench's own first-cut failures (a PMOS latch stuck on one
     answer, RX moved by the kick through 1 kOhm, trtol 25 breaking decisions) are in runs/kick.md.
+
+## The other benches' cost (design-review finding P3)
+
+52. **The whole bench read ATEST before it had settled.** The tester's reading, 2.5 us after
+    TEST_EN rose in the transient, was 1.8 uV (tt), 6.4 uV (ss_cold) and 2.5 uV (ff_hot) below
+    ATEST's DC level, still rising ~10 nV/ns (bench whole, runs/benches.md, 2026-12-23): the
+    array's jump from code 0 to 255 at TEST_EN's edge kicks the bias lines, whose tail outlasts
+    the pad's ~0.13 us. The trim codes were not moved (0.0006% of V8 at most). Fix: TEST_EN and
+    RST_N high from t = 0, so the operating point (with the counter's initial condition) is the
+    tester's DC reading; a 100 ns transient from it shows the counter at 255 on its rails, PHI
+    and MUXEN high and ATEST within 1 uV, and gives the reading. It now equals the other
+    benches' replay through the core's pins within 2 nV at the three corners, and the bench
+    takes 11-18% less CPU with its other figures bit-identical.
