@@ -20,6 +20,10 @@ NOMINAL_FS_V = 255 / 256
 def main():
     s = Session("trim", circuit(TESTER_VDD), includes=CORE)
     try:
+        # Straight to gmin stepping: at tt Newton from ngspice's own start fails at 9-16 of the
+        # 16 codes (design-review finding E), and the attempt costs ~90 iterations of an
+        # operating point's ~230. The levels agree with the default's within 0.4 nV.
+        s.cmd("option noopiter")
         s.temp(TESTER_TEMP)
         core_tester_state(s, TESTER_VDD)
         levels = []
