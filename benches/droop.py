@@ -7,7 +7,7 @@ The window starts 5 ns after PHI falls, so the pedestal is not counted; the node
 PHI falls, so the open switch has the full 1 V across it for the whole window.
 After the tester's replay (benches/tdac_bench.py): PHI high 20..200 ns at code 0, falls at 200 ns,
 code 255 at 205 ns, PHI low until 450 ns; PHI high 450..650 ns (C_H takes 255), falls at 650 ns,
-code 0 at 655 ns, PHI low until 900 ns.
+code 0 at 655 ns, PHI low to the end of the run, 5 ns after the second window (860 ns).
 """
 from tdac_bench import report, run, start, T_CODE, transient
 from tools.measure import droop_lsb
@@ -21,7 +21,7 @@ for _k in range(8):
 def main():
     s, vdd, temp, k, v8 = start("droop", waves=WAVES)
     try:
-        data = transient(s, 900e-9, ["v(vhold)"], "droop.txt", tmax=1e-9)
+        data = transient(s, FALLS[1] + 210e-9, ["v(vhold)"], "droop.txt", tmax=1e-9)
         v_iref = s.value("v(iref)[0]")  # at t = 0: the run's corner
     finally:
         s.close()
