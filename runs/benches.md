@@ -173,3 +173,93 @@ where said), "sch" the schematic.
 The two runs of codes 96-103 agree within 8.2 uV at the held readings (95 ns into each hold) and
 30 uV anywhere in the transient. The model bench at tt with both fixes: 3 min 54 s wall, 1,046 s
 CPU, 663 MB peak, max_err_lsb 0.0214 (build/m_model10).
+
+## The other benches' cost, by method (2026-12-23; design-review finding P3)
+
+Every bench of tdac.toml but the sweep and the model, timed with `/usr/bin/time -v signoff sim
+signoff/tdac.toml BENCH --corner C -j 1` (trim `--samples 10`, the others `--samples 0`), the
+drawn array. The machine was shared: two ngspice runs of this work at a time beside other
+workers (load average 0.3-5.1 on 8 cores over the day), so times are rough; each change was timed
+against the committed benches (a copy of acf6348) run side by side with it, under the same load.
+CPU is user time; a run is one ngspice thread, so CPU is about wall. Figures were compared at full
+precision from the run folders (data files and the sessions' 12-digit values), not only as
+printed.
+
+Where the time goes (profiled sessions, tt, the same day): a deck load 1.9-3.1 s; an operating
+point 0.35-0.7 s (200-400 Newton iterations, dynamic gmin stepping at 3 of 4 at tt and ff_hot,
+fewer at ss_cold); a quiet transient timestep ~2 iterations at ~2 ms, a timestep at an edge
+(the array's code steps, PHI's edges, the latches' clock) ~8 iterations, and most of every
+transient's iterations are at edges.
+
+| Bench (runs in CI) | Before, CPU s a run (this machine) | Where | After | Change |
+|---|---|---|---|---|
+| fs_scan (3) | 89 a part | 21 points x (2 operating points 0.9 s + 320 ns transient 2.9-3.3 s), 78% transient | the same | none taken (below) |
+| kick (3) | 92-110 | clock-on transient 91 s (8,357 timepoints, 1,960 rejected, 44,119 iterations), clock-off 6 s | the same | none taken (below) |
+| whole (3) | 48.7-51.4 | tester's read: 2.5 us transient 6.6-9.0 s; 20 updates 39-58 s | 41.8-45.1 | read from the test-mode operating point; stop 5 ns after the last reading |
+| trim (10 dies) | 7.4 a die | 16 operating points 5-6 s, load 2 s | 5.9 a die | operating points straight to gmin stepping |
+| sh_pedestal (3) | 25.9-27.0 | one 2.1 us transient at tmax 1 ns, 28 s profiled | the same | none taken (below) |
+| fs (15) | 5.4-5.7 | load 1.9 s, 2 operating points, 320 ns transient 4.1 s | the same | none |
+| ctrl_smoke (3) | 14.3-14.7 | a plain deck's 390 ns transient, every vector kept (335 MB) | 11.6-11.9 (285 MB) | `.save` of the figures' vectors and KLU |
+| settle (2) | 11.5 | 1 us transient 7.3 s, 8 operating points, 3 AC points | the same | none |
+| droop (1 + the fault's 1) | 13.0 | 900 ns transient 10.4 s | 11.8 | stop 5 ns after the second window |
+
+Side by side (committed benches / these), wall and CPU, peak memory, load average at the start:
+
+| Bench, corner | Wall | CPU | Peak | Load |
+|---|---|---|---|---|
+| whole, tt | 51.3 / 45.7 s | 51.0 / 45.1 s | 911 / 911 MB | 1.4-2.2 |
+| whole, ss_cold | 49.0 / 42.0 s | 48.7 / 41.8 s | 911 / 911 MB | 2.0-2.2 |
+| whole, ff_hot | 51.6 / 42.3 s | 51.4 / 42.0 s | 911 / 911 MB | 2.0-2.6 |
+| trim, tt, 10 dies | 80.2 / 64.0 s | 74.5 / 58.7 s | 644 / 644 MB | 2.6-3.1 |
+| ctrl_smoke, tt / ss_cold / ff_hot | 14.3 / 11.4, 14.6 / 11.4, 14.1 / 11.7 s | 14.5 / 11.6, 14.7 / 11.6, 14.3 / 11.9 s | 335 / 285 MB | 3.0-3.3 |
+| droop, ff_hot | 13.4 / 12.4 s | 13.0 / 11.8 s | 642 / 642 MB | 3.3-3.4 |
+
+The figures, before / after, and the tolerance held:
+- whole (tt, ss_cold, ff_hot): every held level at the 20 readings, track_err_lsb (0.0708715,
+  0.0701930, 0.1615526), power_uw (276.89374, 227.04730, 342.00625), v_iout_255 and msb_cas_vsd
+  are bit-identical: the transient of the 20 updates is the same one, cut 5 ns after its last
+  reading. trim_code 8 / 3 / 14 at both. v_atest_trim8 moved +1.76 / +6.39 / +2.52 uV
+  (0.992274075 -> 0.992275837, 1.119920304 -> 1.119926698, 0.853657015 -> 0.853659531 V): the old
+  reading had not settled (doc/failures.md, item 52); the new one is ATEST's DC level, equal to
+  the replay through the core's pins in bench fs (0.992275839, 1.119926699, 0.853659532 V) within
+  2 nV, and it is a check, not a number that any row holds: the tolerance held is the pick
+  (trim_code the same) and <= 2 nV against the other benches' reading.
+- trim (tt, 10 dies): every one of the 16 levels (and V(IREF)) within 0.34 nV of the committed
+  bench's; the figures (spans, steps, prediction error, in %) move by under 1e-7 %: the
+  operating points converge to the same solution from gmin stepping instead of Newton's first
+  try, the last to ~0.1 uV either way. The rows' verdicts are the same (4, 4, 9 of 10 dies
+  outside trim_span_low, trim_span_high, trim_step; trim_prediction 0.0311-0.0891 %, met).
+- ctrl_smoke (three corners): ctrl_errors 0, ctrl_checks 220, ctrl_count_last 11, and every delay
+  to all of ngspice's 12 digits, the same; ctrl_iddq_na within 1.2e-5 nA (a 0.47-4.6 nA average,
+  the solvers' rounding).
+- droop (ff_hot): droop_up_lsb 0.011173365, droop_down_lsb 0.025990860 and every timepoint to
+  855 ns bit-identical.
+
+Tried and not taken (each against the committed bench, one corner, figures at full precision):
+
+| Bench | Change | Time | Figure moved |
+|---|---|---|---|
+| fs (tt) | tmax 1 / 5 / 10 / 20 ns / none (2 ns now) | about +29% / +7% / +6% / -7% / +245% | held level -12.4 / +51.6 / +84.9 / -152 / +14.8 uV |
+| fs (tt) | step limits 2, 1, 0.5 ns against 0.25 ns | | held -6.0, -18.4, -15.8 uV: the sample phase converges (8.2, 1.7, 0.2 uV at its end), the PHI fall adds ~15 uV that follows the first step after its breakpoint |
+| fs (tt) | abstol 1e-9 / 1e-11; chgtol 1e-15; reltol 2e-3 | -8% / +68% / +20% / -14% | held -6.3 / -0.2 / -22.8 / +25.4 uV |
+| fs (tt, ss_cold, ff_hot) | operating points straight to gmin stepping (noopiter); with gminfactor 3 | -10 / +11 / 0 %; -12 / +11 / +5 % | held 0 / 0 / +1.9 uV; -0.7 / -0.5 / -4.1 uV |
+| fs_scan (tt, part 0) | noopiter | +0.5% (32 of 42 operating points fall back; the rest converge directly and now step) | held levels within 1 uV as printed |
+| kick (tt) | trtol 10 / 15 (7 now) | -26% / -40% of the clock-on run | kick_err_lsb -0.020 / -0.030, kick_err_0b_lsb -0.066 / -0.051 LSB; the worst instant moves |
+| kick (ss_cold, ff_hot) | trtol 10 | -44% / -30% of the clock-on run | kick_err_lsb +0.010 / -0.126 LSB (1.3329 -> 1.3429, 2.8651 -> 2.7393); every decision still right. At ff_hot the figure is not settled in trtol to better than ~0.1 LSB (runs/kick.md had 0.03 LSB between trtol 7 and 2 at tt, on the earlier array) |
+| kick (tt) | the latches' clock as a behavioural source of time (no breakpoints) | +5% | the NMOS latch decided 7 the wrong way (5 high, 14 low right): the bench fails its own check |
+| kick (tt) | itl4 20, 40 | the same timepoints and iterations | none (no step is cut for want of Newton convergence: the 1,960 rejections are truncation error) |
+| sh_pedestal (tt) | tmax 2 / 0.5 ns (1 ns now) | -34% / +48% | a level's pedestal up to -10.1 / -5.4 uV (ped_max_mv -0.06 / -5.4 uV) |
+| ctrl_smoke (tt) | tmax 0.25-2 ns (0.1 ns now, the default from TSTEP) | -47% to -71% | delays by 7-55 ps, ctrl_iddq_na by up to 9.4 nA |
+| trim (tt) | a pseudo-transient continuation of the 16 codes (backward Euler, steps of 1-10 us), as the sweep does | -16% at 4 us a code (1 us steps); +1,430% at 40 us (10 us steps) | levels 27 uV to 0.80 mV off the operating points at 4 us a code, up to 3.7 mV at 40 us. A trim step moves VBP, which recovers in ~5 us in a gear transient (-486 uV at 1 us, +115 uV at 2 us, within 1 uV at 5 us); 1 us steps do not damp that, and 10 us steps took 15 times the iterations and read worse (not traced) |
+| trim (tt) | nodesets on VBP, VBC, or tdac_ref's 72 nodes, from a solved point | -9% to +280% | gmin stepping at 10-16 of 16 codes still; KLU refuses a nodeset on some nodes |
+| any | `option itl1`; `set ngbehavior` after loading (for a warm-started .dc) | none | none: ngspice keeps both as loaded |
+| whole (tt) | only the 15 kit cells that tdac_ctrl uses, in place of the kit's library | -3% load | none (the extra memory is the logic's device instances) |
+
+What is left: the benches above cost ~1,008 CPU-seconds here against ~1,057 (-4.6%), or about
+-4.7 of their ~71 CI-minutes weighted as CI measured them (whole -2.1, trim -1.7, ctrl_smoke
+-0.6, droop and its fault -0.3), far from the third that the brief asked for. The rest is the
+transients' own work at the step control their figures need: a held level carries 6-18 uV of
+its step control (above), the pedestal ~5-10 uV, kick ~0.02-0.07 LSB, and no cheaper setting
+that was tried stays within a few uV of today's figures. A third from these benches would need a
+change to what they simulate (fewer or shorter runs, other step limits with their figures' moves
+accepted), which the brief rules out.
