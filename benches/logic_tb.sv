@@ -9,7 +9,8 @@
 // mid-count, away from a TCLK edge; stray TCLK in normal mode (the count is kept).
 // TCLK runs at 2 MHz, four times the tester's 500 kHz: the RTL has no delays, so the rate bears
 // only on ATEST, which the ideal set's pad (3 kOhm, 12 pF: 36 ns) settles 11 time constants
-// before it is read; the model steps every 50 ps, and 500 kHz would take the run from ~35 s to 2.4 min.
+// before it is read. The model steps every 1 ns here, not its 50 ps: each step is exact while the
+// code and PHI stand, and the bench reads the logic's outputs and ATEST well after every edge.
 // Prints, last: logic_tb: checks = N, failures = N, reset_unknowns = N (one line each).
 `timescale 1ns / 1ps
 
@@ -35,8 +36,8 @@ module logic_tb;
     tdac_ctrl dut (.CODE_IN(code_in), .SAMPLE_IN(sample_in), .TEST_EN(test_en), .TCLK(tclk),
                    .RST_N(rst_n), .D(d), .PHI(phi), .MUXEN(muxen));
 
-    tdac_model model (.D(d), .TRIM(4'd8), .PHI(phi), .MUXEN(muxen),
-                      .VDAC(vdac), .VHOLD(vhold), .ATEST(atest));
+    tdac_model #(.STEP(1.0)) model (.D(d), .TRIM(4'd8), .PHI(phi), .MUXEN(muxen),
+                                    .VDAC(vdac), .VHOLD(vhold), .ATEST(atest));
 
     // one check: 4-state equality, so x or z on an output fails
     task automatic check(input string what, input logic [7:0] got, input logic [7:0] want);

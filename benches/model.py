@@ -34,8 +34,8 @@ import threading
 
 import numpy as np
 
-from tdac_bench import (ac_point, alter_pwl, circuit, code_levels, corner, CORE, env, PINS,
-                        replay, report, ROOT, run, Session, set_override, set_trim, SpiceError,
+from tdac_bench import (ac_point, alter_pwl, circuit, code_levels, corner, CORE, env, fast_ops,
+                        PINS, replay, report, ROOT, run, Session, set_override, set_trim, SpiceError,
                         T_SETTLE, transient, update_start, update_waves)
 from tools import model_fit as mf
 from tools.measure import samples_at
@@ -287,6 +287,7 @@ def run_params():
     vdd, temp = corner()
     s = Session("model parameters", fixture(vdd))
     try:
+        fast_ops(s)   # ~80 operating points and DC points (tdac_bench.OP_OPTIONS)
         k, v8 = replay(s, vdd, temp)
         p, note = measure_params(s, vdd, k)
     finally:
@@ -305,6 +306,7 @@ def run_bits():
     vdd, temp = corner()
     s = Session("model bits", fixture(vdd))
     try:
+        fast_ops(s)   # ~80 operating points and DC points (tdac_bench.OP_OPTIONS)
         k, v8 = replay(s, vdd, temp)
         p, note = measure_bits(s, vdd)
     finally:

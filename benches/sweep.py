@@ -39,8 +39,8 @@ import numpy as np
 
 import tdac_bench
 from tdac_bench import (argv_includes, env, array_is_drawn, COMPARATOR_AND_PAD, CORE, corner,
-                        MSB_C, MSB_CAS, MSB_SRC, MSB_X, replay, report, run, Session, SpiceError,
-                        supply_lines, TRAN_ABSTOL)
+                        fast_ops, MSB_C, MSB_CAS, MSB_SRC, MSB_X, replay, report, run, Session,
+                        SpiceError, supply_lines, TRAN_ABSTOL)
 from tools.measure import dnl_inl, samples_at
 
 HOLD = 4e-6                              # time at each code (s)
@@ -50,8 +50,6 @@ D_STEP = 10e-9                           # drivers: the code's step from one cod
 D_EDGE = (0.2, 0.8)                      # drivers: D moves over this part of the step
 CHECK = (0, 127, 128, 255)               # codes checked against operating points
 ORDER = list(range(256)) + [0]           # the sweep's codes: 0..255, then back to 0 for the check
-# operating points: straight to dynamic gmin stepping, a factor of 3 a step (doc/failures.md 55)
-OP_OPTIONS = ("noopiter", "gminfactor=3")
 
 
 def gate_table(k, on):
@@ -197,8 +195,7 @@ def main(includes=(), drivers=False):
     s = Session("sweep", text, includes=includes)
     iout = f"v({top}iout)"
     try:
-        for opt in OP_OPTIONS:
-            s.cmd(f"option {opt}")
+        fast_ops(s)
         k, v8 = replay(s, vdd, temp, *states)
         s.alter_dc("vcode", 255)
         s.cmd("op")

@@ -149,6 +149,20 @@ def circuit(vdd, waves=None, extra="", dut=XCORE, drives=None, vhold_load=COMPAR
     return "\n".join(lines) + "\n" + PAD + vhold_load + extra
 
 
+# Operating points of a session with many of them go straight to dynamic gmin stepping with a
+# factor of 3 a step: Newton from ngspice's own start fails at most codes on this circuit
+# (design-review finding E), and its attempt costs ~100 iterations of an operating point's ~300;
+# every node lands within 0.2 nV of the default path's solution but VHOLD while the switch is open,
+# which only leakage sets (doc/failures.md, item 55).
+OP_OPTIONS = ("noopiter", "gminfactor=3")
+
+
+def fast_ops(s):
+    """Set OP_OPTIONS in session s (before its first operating point)."""
+    for opt in OP_OPTIONS:
+        s.cmd(f"option {opt}")
+
+
 def set_trim(s, k, vdd):
     for b in range(4):
         s.alter_dc(f"vt{b}", vdd * ((k >> b) & 1))

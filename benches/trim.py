@@ -10,8 +10,8 @@ the tester's pick relies on (with no offset: both sides are ATEST readings).
 The rows run on 10 fixed-seed mismatch dies at tt: each leg unit draws its own mismatch
 (spice/tdac_ref.sp), so a step that mismatch moves past its limit shows.
 """
-from tdac_bench import (circuit, CORE, core_tester_state, report, run, Session, set_trim,
-                        SpiceError, TESTER_TEMP, TESTER_VDD)
+from tdac_bench import (circuit, CORE, core_tester_state, fast_ops, report, run, Session,
+                        set_trim, SpiceError, TESTER_TEMP, TESTER_VDD)
 from tools import trim
 
 NOMINAL_FS_V = 255 / 256
@@ -20,10 +20,7 @@ NOMINAL_FS_V = 255 / 256
 def main():
     s = Session("trim", circuit(TESTER_VDD), includes=CORE)
     try:
-        # Straight to gmin stepping: at tt Newton from ngspice's own start fails at 9-16 of the
-        # 16 codes (design-review finding E), and the attempt costs ~90 iterations of an
-        # operating point's ~230. The levels agree with the default's within 0.4 nV.
-        s.cmd("option noopiter")
+        fast_ops(s)   # 16 operating points (tdac_bench.OP_OPTIONS)
         s.temp(TESTER_TEMP)
         core_tester_state(s, TESTER_VDD)
         levels = []
