@@ -4,7 +4,7 @@ tdac: design review table
 One row for each finding of the reviews of tdac: the review of the plan (R1-R9), the second review
 of the plan (cases 1-2), the review of the first cut (A-H), and of the review of the built
 specification and its second reading the findings taken up so far (I, J, O, R, T, U; the others are
-listed in signoff/pending). Each row names the run or test that
+listed in signoff/pending), and P3 of the review of the first 10-bit plan, which holds for tdac too. Each row names the run or test that
 covers the finding and its result. Every figure says whether it comes from the schematic or the
 extracted array, and names its run: (sim) is a ``signoff sim`` run made while building
 (runs/benches.md), (CI) the signoff run of CI (runs/ci.md; build/signoff/tdac/spec/table.md).
@@ -154,11 +154,15 @@ Review of the first cut
      - standalone decks: the replica branch's three devices, then tdac_ref alone, then the whole core,
        with and without nodesets, under every solver option (doc/failures.md, item 20); a
        two-process DC sweep from nodesets (runs/benches.md)
-     - open: no circuit cause found (no node left to leakage, small-signal response matches
-       finite differences); after one fallback every later .dc point falls back. Tried again on
-       the extracted array (item 20 g): 40-80% of code steps fall back with larger iteration
-       limits, half steps, a predictor started from the last code, the switch closed or one op
-       a code. The sweep no longer waits for it (item 41). Listed (signoff/pending: review-E)
+     - open in part. Found (item 20 h): in the kit's HSPICE mode (ngbehavior=hsa, set by the
+       sessions as by signoff) a .dc solves every point from ngspice's initial guess, which is why
+       "every later .dc point falls back" and why 40-80% of the extracted array's code steps did
+       (item 20 g); a null-source DC sweep costs exactly an operating point's iterations a point.
+       Open: Newton from that guess does not converge in 1,000 iterations on array and load at tt,
+       erratically with the blocks present; gmin stepping finds the solution. Operating points now
+       go straight to gmin stepping at a factor of 3 (tdac_bench.OP_OPTIONS: ~3 times fewer
+       iterations, nodes within 0.2 nV; items 55, 56); the sweep stays a pseudo-transient
+       continuation (item 41). Listed (signoff/pending: review-E)
    * - F
      - review table not where the specification puts it
      - this file, doc/design_review.rst; doc/ is the one documentation folder (failures note
@@ -246,7 +250,21 @@ other blocks as schematics (only the array is drawn).
        bits_crossed aimed at model_steps; tests/test_model_sv.py: a 0 -> 255 step against the
        closed form within 10% (tau x 2 and C_H, C_node swapped shown to fail), the node's law
        followed code by code (doc/failures.md, items 52-54; runs/model_steps.md)
-     - step_err_lsb 0.070 at tt, 0.081 at ss_cold (drawn, sim); residue after 0 -> 255 model /
+     - step_err_lsb 0.070 at tt, 0.081 at ss_cold (drawn, sim; the same 0.0699 / 0.0806 in the CI of
+       2b79715, runs/ci.md); residue after 0 -> 255 model /
        transistors -0.018 / -0.001 LSB at tt, -0.063 / +0.003 at ss_cold; bits_crossed 63.8 LSB
        (row missed); model.max_err_lsb 0.0215 at tt. Met; the model's node follows the code, not
        the level (item 54, open)
+   * - P3
+     - CI's cost does not add up, and would not finish on 2 slow cores
+     - a costed table of every run in runs/ci.md; ``.ci/run`` prints CI's CPU (bash's ``times``)
+       scaled by a fixed yardstick, the sweep bench of acf6348 at tt alone, timed before and after
+       the run; savings by method: the fault bits_crossed on the step bench model_steps, operating
+       points straight to gmin stepping (sweep, trim, the model's parameters), the sweep's
+       transient to 100 pA, whole's tester read from the test mode's operating point, ctrl_smoke's
+       saves, droop's stop, the logic bench's model step (runs/sweep.md, runs/benches.md,
+       runs/model_steps.md; doc/failures.md, items 55, 56)
+     - CI of 2b79715: 12.0 minutes on 8 cores; 69.9 core-minutes with the yardstick at 21.8 / 20.0 s
+       before / after: 120.3 where it takes 36 s (115-126 by either reading), against 120;
+       78ba96c ~190 on the same scale. At the limit, listed (signoff/pending: ci-time). The sweep's
+       91 dies are 46%, at ~23 Newton iterations a code whatever the method tried (item 55)

@@ -25,8 +25,9 @@ notes: doc/design_review.rst, doc/failures.md; records: runs/.
 
 ## Results
 
-Figures of the CI run of commit 78ba96c (a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores,
-2026-12-23: 31.3 minutes, 203 core-minutes; runs/ci.md; signoff's build/signoff/tdac/spec/table.md).
+Figures of the CI run of commit 2b79715 (a fresh clone, empty HOME, `CI=true bash .ci/run`, 8 cores,
+2026-12-23: 12.0 minutes, 69.9 core-minutes, 120 scaled to the budget's yardstick; runs/ci.md;
+signoff's build/signoff/tdac/spec/table.md).
 "ext": the drawn array (one cascode and switch pair a bit) from its extraction, the other blocks
 as schematics (only the array is drawn); "sch": schematic; "model": the real-number model; "RTL":
 the logic in Icarus; "routed": the logic after the OpenROAD flow. Worst of the runs each row asks
@@ -44,7 +45,8 @@ for.
 | droop over 200 ns (<= 0.25 LSB) | 0.026 LSB | ff_hot | ext |
 | power at 5 MHz with the reference (<= 470 uW) | 276.9 uW | tt | ext |
 | main_typ / main_corners: whole circuit off the endpoint line (<= 0.5 / 1.0 LSB) | 0.071 / 0.162 LSB | tt / ff_hot | ext, logic as transistors |
-| model against the transistors, 256 codes (<= 0.25 LSB) | 0.021 LSB | tt | model against ext |
+| model against the transistors, 256 codes, the ramp (<= 0.25 LSB) | 0.0215 LSB | tt | model against ext |
+| model_steps: the same on whole's codes (full scale, major carries; <= 0.25 LSB at tt, reported at ss_cold) | 0.070 / 0.081 LSB | tt / ss_cold | model against ext |
 | logic bench: failures / checks / reset unknowns (0 / >= 256 / 0) | 0 / 1213 / 0 | | RTL |
 | flow: setup / hold slack, router violations (>= 0 / >= 0 ns / 0) | 0.12 / 0.12 ns / 0 | slow and fast, 5% derate | routed |
 | array_dnl (tdac_array.toml): the drawn array alone through the drivers, no mismatch (<= 0.8 LSB) | 0.0018 LSB | ff_hot | ext |
@@ -61,8 +63,8 @@ for.
 The rows marked unmet have three or more recorded attempts each (runs/trim.md, runs/kick.md): a
 receiver's latch on VHOLD kicks 3.2-5.6 fC a decision, and 0.25 LSB would need ~3.4 pF on the
 held node, which a 10 kOhm node cannot settle in 100 ns, so the datasheet limits a receiver's
-kick-back to 0.25 fC a decision. They, CI's time (1.3 minutes over 30, core-minutes over
-budget), the DC operating point of design-review finding E and the parts not built yet (the other
+kick-back to 0.25 fC a decision. They, CI's core-minutes (at the budget's 120, not under
+it with margin; 12.0 minutes of wall time, inside 30), the DC operating point of design-review finding E and the parts not built yet (the other
 blocks drawn, the macro, the 10-bit version, open review findings) are on signoff/pending, which
 CI prints; tdac.toml ends SIGNOFF OPEN for them, and tdac_array.toml (the drawn array as a block:
 DRC, LVS, array_dnl) ends SIGNOFF PASS.

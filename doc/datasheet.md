@@ -20,7 +20,7 @@ Contents: [what it does](#what-it-does), [pins](#pins), [operating conditions](#
 [offsets and errors before and after trim](#offsets-and-errors-before-and-after-trim),
 [full scale over temperature](#full-scale-over-temperature-and-a-tracking-reference),
 [production test and trim](#production-test-and-trim), [rows that do not apply](#rows-that-do-not-apply),
-[runs](#runs-behind-the-figures).
+[the behavioural model](#the-behavioural-model), [runs](#runs-behind-the-figures).
 
 ## What it does
 
@@ -145,26 +145,26 @@ drawn yet: their wiring to the array is estimated in spice/tdac_core.sp.
 Each plot is made by doc/plots.py from a run folder under build/plots/ (`make plots`); its title
 names the folder and the view, and doc/plots.md lists the runs.
 
-**DNL and INL against code, worst die** ([CI]: the worst DNL of the 91 dies, ss_cold sample 19;
+**DNL and INL against code, worst die** ([CI0]: the worst DNL of the 91 dies, ss_cold sample 19;
 ext). DNL 0.337 LSB at the major carry 127 -> 128; that die's endpoint INL 0.209 LSB.
 
 ![dnl_inl](img/dnl_inl.png)
 
-**Held level through a full-scale step** (settle, ss_cold, trim 3; ext, [CI]). Left: VHOLD over five
+**Held level through a full-scale step** (settle, ss_cold, trim 3; ext, [CI0]). Left: VHOLD over five
 updates (codes 0, 255, 0, 228, 0; grey: sample phases). Right: the last 60 ns of the 0 -> 255
 sample phase against the level held at its end; the bench's figure is 0.004 LSB for that step
 against the operating point (0.049 LSB worst, 0 -> 228).
 
 ![settle](img/settle.png)
 
-**Droop** (droop, ff_hot, trim 14; ext, [CI]). VHOLD while held, from 5 ns after SAMPLE falls, with
+**Droop** (droop, ff_hot, trim 14; ext, [CI0]). VHOLD while held, from 5 ns after SAMPLE falls, with
 the DAC node stepping full scale 5 ns after SAMPLE falls, in both directions: a kick of 0.026 LSB
 as the node steps, then a slope of about 0.01 LSB in 200 ns.
 
 ![droop](img/droop.png)
 
 **Full scale against temperature** (fs, tt, trim 8 picked at 27 C; ext, [R1]), at three supplies.
-This plot is of the earlier design (one cascode and switch pair a unit, the earlier S/H); [CI]
+This plot is of the earlier design (one cascode and switch pair a unit, the earlier S/H); [CI0]
 gives -3.05% at -40 C and +2.80% at 85 C at tt on this design, against -3.15% and +2.66% there.
 
 ![fs_temp](img/fs_temp.png)
@@ -196,8 +196,8 @@ Normal mode (TEST_EN = 0), one 200 ns update at 5 MHz:
 Test mode (TEST_EN = 1): PHI = 1 (switch closed), MUXEN = 1 (ATEST on), and the code is a counter
 that RST_N clears and that steps on each rising TCLK edge (0, 1, ..., 255, then 0 again);
 TCLK to D 0.38-0.90 ns ([CI]). At <= 500 kHz each code stands at least 1 us, enough for the pad's
-12 pF behind the DAC node and the mux (R_on <= 2.8 kOhm, [CI]) to settle: the whole bench reads
-ATEST after 2.5 us. With TEST_EN = 0 the counter holds.
+12 pF behind the DAC node and the mux (R_on <= 2.8 kOhm, [CI]) to settle. The whole bench reads
+ATEST at the test mode's operating point (its DC level, as the tester reads it). With TEST_EN = 0 the counter holds.
 
 ## Electrical characteristics
 
@@ -207,7 +207,7 @@ Over the corners and fixed-seed mismatch where the row asks for it, after trim u
 
 ### Specification rows
 
-[CI] is the CI run of commit 78ba96c (runs/ci.md): every row at the corners and on the mismatch
+[CI] is the CI run of commit 2b79715 (runs/ci.md): every row at the corners and on the mismatch
 dies it names, as signoff's table printed them. The circuits of that commit are those of this page
 (the per-bit array drawn, the S/H with its feed MiM); only tdac_array is drawn, so "ext" is the
 array's extraction with every other block as its schematic.
@@ -226,7 +226,7 @@ array's extraction with every other block as its schematic.
 | Power at the other corners (no row) | ss_cold / ff_hot | 227.0 | | 342.0 | | ext, [CI] (bench whole) |
 | Held level off the endpoint line, whole circuit (main_typ) | full-scale, major-carry and 1-LSB steps; tt | | 0.071 | | <= 0.5 LSB | ext, [CI] |
 | Same, every corner (main_corners) | tt, ss_cold, ff_hot | 0.070 | | 0.162 (ff_hot) | <= 1.0 LSB | ext, [CI] |
-| Model against transistors (model) | held level, every code, tt | | | 0.021 | <= 0.25 LSB | model against ext, [CI] |
+| Model against transistors (model) | held level, every code (the ramp 0..255), tt | | | 0.0215 | <= 0.25 LSB | model against ext, [CI] |
 | Logic bench: failed checks (logic_failures) | self-checking bench around the model | | 0 | | 0 | RTL, [CI] |
 | Logic bench: checks made (logic_checks) | every code stepped, wrap, reset, stray TCLK | | 1213 | | >= 256 | RTL, [CI] |
 | Reset test: outputs unknown after reset (logic_reset) | Icarus, each output alone | | 0 | | 0 | RTL, [CI] |
@@ -253,6 +253,8 @@ array's extraction with every other block as its schematic.
 | S/H leakage into VHOLD, 1 V across (sh_leak) | ff_hot | | | 0.106 | <= 1 nA | sch, [CI] |
 | S/H pedestal on the DAC node, 0-1 V (sh_pedestal) | the core, eleven levels; ss_cold, tt, ff_hot | 0.079 (ss_cold) | 0.157 | 0.206 (ff_hot) | <= 0.5 mV | ext, [CI] |
 | Bow of the pedestal over 0-1 V, and at code 0 (no row; sh_pedestal prints them) | ff_hot | | | bow 0.218, code 0 -0.002 | | ext, [CI] |
+| Model against transistors on steps (model_steps) | whole's codes: full scale both ways, the major carries, 1-LSB steps; tt | | 0.070 | | <= 0.25 LSB | model against ext, [CI] |
+| Same at ss_cold (model_steps_cold, stretch) | same codes, ss_cold | | | 0.081 | <= 0.25 LSB (gates nothing) | model against ext, [CI] |
 | A receiver's latch on VHOLD (kick) | two StrongARM latches (4 um input pairs), 201 MHz, clock on against off; ss_cold, tt, ff_hot | 1.33 (ss_cold) | 1.82 | 2.87 (ff_hot), **unmet** (listed) | <= 0.25 LSB | ext, [CI] |
 | Mux R_on, 0-1.05 V (mux_ron) | ss_cold (tt 0.85, ff_hot 0.49) | 0.49 | 0.85 | 2.78 | <= 5 kOhm | sch, [CI] |
 | Mux off capacitance on IOUT (mux_cin) | three corners | 4.18 | 4.56 | 4.92 | <= 20 fF | sch, [CI] |
@@ -338,6 +340,56 @@ Every bench in this project replays this procedure on its own simulated die befo
 the reading at trim 8, the pick by tools/trim.py, then the run's corner (benches/tdac_bench.py).
 So every "after trim" figure above is a die trimmed as the tester trims it.
 
+## The behavioural model
+
+model/tdac_model.sv is a real-number SystemVerilog model of the analog core for your receiver's
+own simulations: inputs D[7:0], TRIM[3:0], PHI and MUXEN (the core's pins behind tdac_ctrl),
+outputs VDAC (the DAC node), VHOLD and ATEST as reals in volts. Its equations stand at the top of
+the file. It reads one parameter file (`+params=FILE`, one `name value` a line), which
+benches/model.py writes from block runs at one corner, the die trimmed as the tester trims it.
+
+What it covers:
+- the static levels: each bit's current at its operating voltage with its output conductance,
+  the load, and the trim's gain law;
+- the DAC node's capacitance as a law of the units on (measured at 0, 32, ..., 224 and 255 units,
+  linear between), so a full-scale step settles through the capacitance that its code has;
+- the sample phase: the node and C_H through the switch's R_on, exactly for each 50 ps step;
+- the pedestal at SAMPLE's fall (linear in the held level), the leakage while held, and the test
+  mux with the pad.
+
+What it leaves out: a receiver latch's kick-back (see the kick row), the switches' glitches on
+the DAC node (the S/H hides them from VHOLD), noise, supply and temperature within a run (one
+parameter file a corner), the bias lines' settling after power-up or a TRIM change, and two
+transistor effects the step bench shows: after 0 -> 255 the model leaves 0.06 LSB short at
+ss_cold where the transistors settle (the node's capacitance follows the level, the model's the
+code), and at tt the transistors' level after 129 -> 255 is 0.29 mV below that after 0 -> 255
+(runs/model_steps.md).
+
+Where it was compared with the transistors ([CI], the drawn array extracted, the other blocks as
+schematics, the same trimmed die):
+
+| Comparison | Codes | Corner | Worst held level off the transistors' | Limit |
+|---|---|---|---|---|
+| model | the ramp 0..255, one LSB a step | tt | 0.0215 LSB | <= 0.25 LSB |
+| model_steps | 0, 255, 0, 127, 128, 127, 128, 129, 255, 254, 255, 0, 1, 0, 64, 63, 192, 191, 255, 0 | tt | 0.070 LSB | <= 0.25 LSB |
+| model_steps_cold | the same | ss_cold | 0.081 LSB | reported |
+| residue after 0 -> 255, model / transistors | the same | tt / ss_cold | -0.018 / -0.001, -0.062 / +0.003 LSB | reported |
+
+The step comparison catches a doubled node capacitance at tt (0.31 LSB) and a doubled C_H at
+ss_cold (0.66 LSB); tests/test_model_sv.py holds the model's settling to the closed form
+dV C_H / (C_H + C_node) exp(-T / (R_L (C_node + C_H))) within 10% (runs/model_steps.md).
+
+To run it at a corner of your choice:
+
+    signoff sim signoff/tdac.toml model_steps --corner tt --samples 0 --out build/m
+    # parameters: build/m/spec/model_steps/tt/tdac_model.params
+    iverilog -g2012 -o tb.vvp model/tdac_model.sv your_bench.sv
+    vvp -n tb.vvp +params=build/m/spec/model_steps/tt/tdac_model.params
+
+Drive TRIM with the die's trim code (the file's `trim_code` is the code the tester's replay
+picked for that die); benches/tdac_model_tb.sv is a bench that steps a list of codes
+(`+codes=FILE`) through 5 MHz updates and prints each held level.
+
 ## Rows that do not apply
 
 The specification asks for each feedback amplifier's stability and each self-biased block's
@@ -350,7 +402,8 @@ with IREF at 10 uA there is one operating point. A change that adds either needs
 
 | Run | Command | Folder | What it gave |
 |---|---|---|---|
-| [CI] | `CI=true bash .ci/run` in a fresh clone of commit 78ba96c, shared/ beside it, empty HOME, 8 cores, 2026-12-23 (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed); the plots dnl_inl.png, settle.png and droop.png from its sweep, settle and droop folders (doc/plots.md) |
+| [CI] | `CI=true bash .ci/run` in a fresh clone of commit 2b79715, shared/ beside it, empty HOME, 8 cores, 2026-12-23 (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed) |
+| [CI0] | the same on commit 78ba96c, 2026-12-23 (runs/ci.md) | the same | the plots dnl_inl.png, settle.png and droop.png from its sweep, settle and droop folders (doc/plots.md); its tables equal [CI]'s row by row but for the model row (0.021 LSB) and the rows [CI] added (model_steps) |
 | [R1] | `signoff sim signoff/tdac.toml fs --corner tt --samples 0 --at temp=-40,-10,27,55,85 -j 2`, 2026-12-22, on the files of commit 5b1399f (the earlier design) | build/plots/fs_temp | fs_err_pct at five temperatures and three supplies, trim 8 (ext): fs_temp.png |
 
 The bias deck (benches/bias.sp, no row) reads device names inside the array (@m.xarr...), which

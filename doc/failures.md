@@ -139,6 +139,19 @@ said), its cause, and the fix. Newest last.
     with the code fixed, needed none (288 iterations for the operating point and 11 points). So
     the sweep stayed a stepped transient, 4 min 25 s a die on the extracted array, until
     item 41.
+    (h) Cause of (b), (d) and (g), found on 2026-12-23: the sessions' `.spiceinit`, as signoff's,
+    sets `ngbehavior=hsa` (the kit's HSPICE mode), under which ngspice's .dc solves every point
+    with a full CKTop from its initial junction guess, as an `op` does, and never continues from
+    the last point. A DC sweep of a source that drives nothing costs exactly an operating point's
+    iterations a point, whatever itl2 (86 each on ref, array, load and S/H; 4 each on one NMOS and
+    a resistor); without hs it costs ~2-12 a point. `set ngbehavior=a` after the deck is loaded
+    does not change it. With the mode turned off behind the kit's parsing the code's DC sweep
+    continues, but still falls into gmin stepping at 13 points at tt and 56 at ss_cold (item 55),
+    so (a) stands: Newton from ngspice's own start does not converge in 1,000 iterations on
+    array and load at tt (erratic with the blocks present: ref + array + load + S/H converges in
+    86), and gmin stepping finds the solution. What is done with it: operating points go
+    straight to gmin stepping with a factor of 3 (tdac_bench.OP_OPTIONS: ~3 times fewer
+    iterations, the same solution to 0.2 nV; items 55, 56).
 21. **The sweep through the bit drivers needs 100 ns a code.** Seen (tt, no mismatch, against a
     sweep of 100 ns a code): 50 ns a code read codes 160-255 up to 1.1 mV off (DNL 0.27 LSB where
     the 100 ns sweep gives 0.001 LSB); a Gray-code order, one bit changing a step, with 20 ns holds

@@ -101,3 +101,70 @@ After the run of 78ba96c: `make` in a fresh clone of 78ba96c with an empty HOME,
 layout/tdac_array.py, the same shapes layer by layer, and the fault's hunk header) was checked by
 `signoff run signoff/tdac_array.toml` alone (SIGNOFF PASS: DRC, LVS, pex, array_dnl,
 drain_to_dump caught) and pytest (167 passed); the whole of CI was not run again on it.
+
+## 2026-12-23: the model on steps and CI costed (design-review finding P3)
+
+| Date | Commit | Where | Wall time | CPU | Verdict |
+|---|---|---|---|---|---|
+| 2026-12-23 | 79fae62 | a fresh clone, shared/ beside it, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else running | 572 s (9.5 min) | not measured (the first `.ci/run` that printed it read bash's `times` inside a subshell: 0 s) | exit 0; tdac.toml SIGNOFF OPEN (30 of 34: trim_span_low, trim_span_high, trim_step, kick listed), faults 3 of 3; tdac_array.toml SIGNOFF PASS |
+| 2026-12-23 | 2b79715 | the same | 722 s (12.0 min) | 4,192 s: 69.9 core-minutes (bash's `times` over every process CI waited for, yardstick runs included); peak memory 10.7 GB in use (`free` every 5 s) | exit 0; the same verdicts; every figure of both tables as 78ba96c's but model 0.0215 LSB (was 0.021) and the new rows model_steps 0.0699 (tt) and model_steps_cold 0.0806 LSB (ss_cold, stretch) |
+
+**The yardstick.** The budget is <= 120 core-minutes where "the sweep at tt alone" takes ~36 s.
+A machine's speed drifts: on this one the same sweep took 38.4 s at 07:01, 16.8 s at 07:34,
+29.5 s and then 21.9 s a minute apart at 10:14. From 2b79715 `.ci/run` times a fixed workload
+before and after the run: the sweep bench of commit acf6348 (the tree as the budget was set,
+archived outside the project), `signoff sim signoff/tdac.toml sweep --corner tt --samples 0 -j 1`,
+and scales CI's CPU by the mean of the two. Timing today's sweep instead would let every saving
+in the sweep shrink the yardstick with it. For the run of 2b79715: 21.8 s before and 20.0 s
+after, so 69.9 x 72 / 41.8 = **120.3 core-minutes where the yardstick takes 36 s** (115.4 by the
+reading before, 125.8 by the one after): at the budget's limit, not under it with any margin
+(signoff/pending: ci-time). 78ba96c's CI, on the same scale: 203 x 36 / 38.4 = ~190.
+The wall time, 12.0 minutes on 8 cores, is inside 30.
+
+Every run of 2b79715's CI (from the run folders' file times: minutes of one run, each one
+ngspice thread; the runs overlap, eight side by side, and the model bench runs 8 processes of its
+own and model_steps 2). CPU is the last column where a run was also timed alone on a quiet
+machine (`/usr/bin/time`, runs/benches.md, runs/sweep.md, runs/model_steps.md):
+
+| Bench (configuration) | Runs | Minutes a run (in CI) | Minutes in all (in CI) | Peak memory of a run | CPU a run, alone |
+|---|---|---|---|---|---|
+| sweep | 91 (30 dies a corner and the nominal die) | 0.26-0.62 | 32.4 | 673 MB (runs/benches.md) | 12-14 s |
+| kick | 3 | 2.0-2.5 | 6.4 | not measured | 92-110 s |
+| fs_scan | 3 (parts of 21 points) | 2.1 | 6.3 | not measured | 89 s |
+| whole | 3 | 1.9 | 5.7 | 911 MB | 42-45 s |
+| model (8 segments and the parameter session side by side) | 1 | 2.7 wall | 2.7 wall | 664 MB | 385 s of CPU (runs/model_steps.md) |
+| model_steps (parameters and transistors side by side) | 2 (tt, ss_cold) | 1.1 wall | 2.1 | 664 MB | 108-116 s of CPU |
+| trim | 10 | 0.22-0.34 | 2.8 | 644 MB | 5.9 s |
+| flow | 1 | 1.8 | 1.8 | | 56 s (2 threads) |
+| fs | 15 | 0.1-0.16 | 1.8 | 673 MB | 5.5 s |
+| sh_pedestal | 3 | 0.55 | 1.7 | | 26-27 s |
+| ctrl_smoke | 3 | 0.22 | 0.6 | 285 MB | 11.7 s |
+| settle | 2 | 0.3-0.4 | 0.6 | 674 MB | 11.5 s |
+| droop | 1 | 0.5 | 0.5 | 642 MB | 11.8 s |
+| logic | 1 | 0.1 | 0.1 | | 3.5 s |
+| atest_offset, headroom, mux_ron (3), sh_ron, sh_leak | 7 | 0.01-0.12 | 0.2 | | |
+| tdac.toml's faults (droop at ff_hot, the logic bench, model_steps at tt) | 3 | | 0.85 wall | | |
+| tdac_array.toml: array_sweep at three corners | 3 | 0.9-1.1 | 2.9 | ~1.07 GB (runs/benches.md, earlier drawing) | 27-31 s |
+| tdac_array.toml: DRC, LVS, extraction, drain_to_dump | 1 | | 0.25 wall | | |
+| pytest | 1 | 1.1 | 1.1 | | 60-70 s (test_model_sv's 256-code model runs: 60 s) |
+| the yardstick's sweep, before and after | 2 | 0.35 | 0.7 | | |
+
+What changed the cost since 78ba96c (each measured; the records named):
+- The fault bits_crossed reruns the step bench model_steps at tt (~110 s of CPU) in place of the
+  256-code model bench (~385 s), and the two step rows add ~230 s (runs/model_steps.md).
+- The sweep: operating points straight to gmin stepping at a factor of 3 and the transient to
+  100 pA: 8-18% less a die, levels within 0.08 uV (runs/sweep.md, doc/failures.md item 55).
+- whole reads the tester's ATEST at the test mode's operating point (11-18%), trim's and the
+  model parameter session's operating points go straight to gmin stepping (21%; the parameters
+  within 1e-6 relative, leak_b 0.9%), ctrl_smoke saves only its vectors, droop stops after its
+  window (runs/benches.md, doc/failures.md item 56).
+- The logic bench steps the model every 1 ns in place of 50 ps: 63.7 s -> 3.5 s, the same 1,213
+  checks, short_count still caught (42 failures).
+
+Tried and not taken after the run of 79fae62 (one corner at a time, this machine): holds of
+2.5 us where only bits 0-3 flip in the sweep (runs/sweep.md measured it at -17% of the transient
+at tt): the levels stayed within 0.5 / 0.26 / 1.3 uV of CI's at tt / ss_cold / ff_hot (three dies
+each), but at ss_cold the die took 28.7 s against 15.4 s alone (41 timesteps under 10 ns where
+the old one has 8: steps cut for want of Newton convergence), so it was reverted. The helpers'
+other attempts, with their figures, are in runs/sweep.md and runs/benches.md (last sections):
+none of the cheaper step controls kept the figures within a few uV.
