@@ -306,7 +306,7 @@ def run_bits():
     vdd, temp = corner()
     s = Session("model bits", fixture(vdd))
     try:
-        fast_ops(s)   # ~80 operating points and DC points (tdac_bench.OP_OPTIONS)
+        fast_ops(s)   # 37 operating points and DC points (tdac_bench.OP_OPTIONS)
         k, v8 = replay(s, vdd, temp)
         p, note = measure_bits(s, vdd)
     finally:

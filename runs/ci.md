@@ -168,3 +168,6 @@ each), but at ss_cold the die took 28.7 s against 15.4 s alone (41 timesteps und
 the old one has 8: steps cut for want of Newton convergence), so it was reverted. The helpers'
 other attempts, with their figures, are in runs/sweep.md and runs/benches.md (last sections):
 none of the cheaper step controls kept the figures within a few uV.
+
+After the run of 2b79715 (documents and records only since): `make` in a fresh clone of it, shared/
+beside it, empty HOME: exit 0 in 48 s (main_typ 0.0709 LSB at tt).
