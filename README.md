@@ -64,8 +64,8 @@ The rows marked unmet have three or more recorded attempts each (runs/trim.md, r
 receiver's latch on VHOLD kicks 3.2-5.6 fC a decision, and 0.25 LSB would need ~3.4 pF on the
 held node, which a 10 kOhm node cannot settle in 100 ns, so the datasheet limits a receiver's
 kick-back to 0.25 fC a decision. They, CI's core-minutes (at the budget's 120, not under
-it with margin; 12.0 minutes of wall time, inside 30), the DC operating point of design-review finding E and the parts not built yet (the other
-blocks drawn, the macro, the 10-bit version, open review findings) are on signoff/pending, which
+it with margin; 12.0 minutes of wall time, inside 30), the DC operating point of design-review
+finding E and the parts not built yet (the other blocks drawn, the macro, the 10-bit version, open review findings) are on signoff/pending, which
 CI prints; tdac.toml ends SIGNOFF OPEN for them, and tdac_array.toml (the drawn array as a block:
 DRC, LVS, array_dnl) ends SIGNOFF PASS.
 
