@@ -2,9 +2,10 @@
 
 Rows: main_typ (tt), main_corners (every corner), power (tt). Prints track_err_lsb (the worst held
 level off the line through the held levels of codes 0 and 255, over full-scale, major-carry and
-1-LSB steps), power_uw (VDD, with IREF, which the platform draws from VDD), trim_code, v_iref,
-v_atest_trim8, and what design-review R3 asks for at full scale: v_iout_255 and msb_cas_vsd (bit 7's
-cascode Vsd) at the end of the first sample phase at code 255.
+1-LSB steps), power_uw (VDD's current: tdac, IREF, which the platform draws from VDD, and the
+comparator pair that the bench puts on VHOLD, whose tail and bias currents are drawn from VDD too),
+trim_code, v_iref, v_atest_trim8, and what design-review R3 asks for at full scale: v_iout_255 and
+msb_cas_vsd (bit 7's cascode Vsd) at the end of the first sample phase at code 255.
 
 The circuit: tdac_core (spice/tdac_core.sp) with tdac_ctrl, synthesised to sky130_fd_sc_hd by
 `make logic` (build/logic/tdac_ctrl.spice) and simulated as the kit cells' transistors. Every logic

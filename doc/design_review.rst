@@ -268,3 +268,8 @@ other blocks as schematics (only the array is drawn).
        before / after: 120.3 where it takes 36 s (115-126 by either reading), against 120;
        78ba96c ~190 on the same scale. At the limit, listed (signoff/pending: ci-time). The sweep's
        91 dies are 46%, at ~23 Newton iterations a code whatever the method tried (item 55)
+   * - DS
+     - datasheet: trim screen, logic-delay conditions, power's content, power-up time
+     - trim.py over readings; logic on the core's loads (runs/logic_delays.md); power-up, IREF's
+       return (runs/powerup.md)
+     - corrected; valid 10.0 us after power-up, 6.7 us after IREF returns (drawn array, one-off run)

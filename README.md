@@ -43,7 +43,7 @@ for.
 | settle_hot_lowv: the same at ss, 85 C, 1.62 V (<= 0.5 LSB) | 0.274 LSB (was 0.816) | ss, 85 C | ext |
 | C_node, the DAC node with the S/H's feed MiM, codes 0 / 128 / 255 (printed by settle) | 0.43 / 0.48 / 1.03 pF | ss, 85 C | ext |
 | droop over 200 ns (<= 0.25 LSB) | 0.026 LSB | ff_hot | ext |
-| power at 5 MHz with the reference (<= 470 uW) | 276.9 uW | tt | ext |
+| power at 5 MHz with the reference (<= 470 uW): VDD's current in bench whole, which includes the comparator pair that the bench puts on VHOLD, its tail and bias currents drawn from VDD | 276.9 uW | tt | ext |
 | main_typ / main_corners: whole circuit off the endpoint line (<= 0.5 / 1.0 LSB) | 0.071 / 0.162 LSB | tt / ff_hot | ext, logic as transistors |
 | model against the transistors, 256 codes, the ramp (<= 0.25 LSB) | 0.0215 LSB | tt | model against ext |
 | model_steps: the same on whole's codes (full scale, major carries; <= 0.25 LSB at tt, reported at ss_cold) | 0.070 / 0.081 LSB | tt / ss_cold | model against ext |

@@ -189,13 +189,31 @@ Normal mode (TEST_EN = 0), one 200 ns update at 5 MHz:
 - The comparator should decide during the next hold phase: VHOLD then moves by less than
   0.03 LSB over 200 ns ([CI], ext). The benches read the held level 95 ns into the hold.
 - Logic delays (ctrl_smoke, [CI], the logic as kit-cell transistors, from the pin behind its
-  1 kOhm to the output, at half supply): CODE_IN to D 0.15-0.34 ns,
-  SAMPLE_IN to PHI 0.22-0.46 ns, TEST_EN to MUXEN 0.12-0.27 ns (ff_hot to ss_cold), so the
-  pins' timing reaches the analog blocks unchanged to within half a nanosecond.
+  1 kOhm to the output, at half supply; with 10 fF on each output, the kit cells without layout
+  parasitics, PHI and D0 on their falling edges, D1 and MUXEN on their rising edges): CODE_IN to
+  D 0.15-0.34 ns, SAMPLE_IN to PHI 0.22-0.46 ns, TEST_EN to MUXEN 0.12-0.27 ns (ff_hot to
+  ss_cold). With the core's own loads on PHI and MUXEN, and on the slower edges, the delays are
+  longer. SAMPLE_IN to PHI then exceeds half a nanosecond at ss_cold: 0.56 ns falling and 0.69 ns
+  rising on tdac_sh and the core's 20 fF wire, TEST_EN to MUXEN 0.39 / 0.41 ns rising / falling on
+  tdac_mux ([R3], sch, the same cells, ss_cold only). D0's rising edge, through the o21ai_0's series
+  PMOS, takes 0.75 ns on 10 fF; on tdac_drv's input CODE_IN to D0 and D1 is faster, 0.25-0.45 ns
+  over both edges ([R3]).
+
+**After power-up, and after IREF returns,** the held level is valid only once the bias lines have
+settled, which takes up to 10.0 us ([R2], ext, no mismatch; code 255 at 5 MHz, VDD ramped from
+0 V in 0.1 us with IREF following it). The reference pulls VBP, the gates of the 255 unit
+sources, down from VDD, and VBC settles after it: the held level first reads above 20 LSB 3.8-5.0 us
+after the ramp; it then overshoots its final value by 1.7 LSB (tt, ff_hot) to 5.6 LSB (ss_cold), and
+stays within 0.5 LSB of it from 9.4 us (tt, ff_hot) and 10.0 us (ss_cold) after the ramp ends.
+After IREF has been away for 2 us, the held level is within 0.5 LSB from 3.3 us (ss_cold), 5.5 us
+(tt) and 6.7 us (ff_hot) after IREF is back. The times are read once an update (to 0.2 us). A
+receiver must treat the threshold as invalid for that long after either event, not for one update.
 
 Test mode (TEST_EN = 1): PHI = 1 (switch closed), MUXEN = 1 (ATEST on), and the code is a counter
 that RST_N clears and that steps on each rising TCLK edge (0, 1, ..., 255, then 0 again);
-TCLK to D 0.38-0.90 ns ([CI]). At <= 500 kHz each code stands at least 1 us, enough for the pad's
+TCLK to D 0.38-0.90 ns ([CI]; TCLK rising to D0 rising, with 10 fF on each output, the kit cells
+without layout parasitics; on tdac_drv's input at ss_cold 0.74 / 0.73 ns to D0 rising / falling,
+[R3]). At <= 500 kHz each code stands at least 1 us, enough for the pad's
 12 pF behind the DAC node and the mux (R_on <= 2.8 kOhm, [CI]) to settle. The whole bench reads
 ATEST at the test mode's operating point (its DC level, as the tester reads it). With TEST_EN = 0 the counter holds.
 
@@ -222,8 +240,8 @@ array's extraction with every other block as its schematic.
 | Full-scale drift (fs_drift, reported) | -40 C and 85 C, trim picked at 27 C | -3.45 (ff, -40 C) | -3.05 / +2.80 | +2.80 (tt, 85 C) | reported | ext, [CI] |
 | Settling at the end of the sample phase (settle) | 0 -> 255, 255 -> 0, to and from 228; ss_cold | | | 0.049 | <= 0.5 LSB | ext, [CI] |
 | Hold droop over 200 ns (droop) | node steps full scale both ways; ff_hot | | | 0.026 | <= 0.25 LSB | ext, [CI] |
-| Power at 5 MHz, reference branch included (power) | tt | | 276.9 | | <= 470 uW | ext, [CI] |
-| Power at the other corners (no row) | ss_cold / ff_hot | 227.0 | | 342.0 | | ext, [CI] (bench whole) |
+| Power at 5 MHz, reference branch included (power) | tt; VDD's current in bench whole: tdac, IREF's 10 uA, and the comparator pair that the bench puts on VHOLD, with its tail and bias currents drawn from VDD | | 276.9 | | <= 470 uW | ext, [CI] |
+| Power at the other corners (no row) | ss_cold / ff_hot; the same currents, the comparator pair on VHOLD included | 227.0 | | 342.0 | | ext, [CI] (bench whole) |
 | Held level off the endpoint line, whole circuit (main_typ) | full-scale, major-carry and 1-LSB steps; tt | | 0.071 | | <= 0.5 LSB | ext, [CI] |
 | Same, every corner (main_corners) | tt, ss_cold, ff_hot | 0.070 | | 0.162 (ff_hot) | <= 1.0 LSB | ext, [CI] |
 | Model against transistors (model) | held level, every code (the ramp 0..255), tt | | | 0.0215 | <= 0.25 LSB | model against ext, [CI] |
@@ -328,8 +346,13 @@ The tester trims each die once, at 27 C and VDD = 1.80 V, with IREF at its 10 uA
 4. Wait at least 2.5 us for the pad, then read ATEST as DC: V8.
 5. `python3 tools/trim.py V8` prints the trim code k (0..15). It predicts the held level at each
    code as V(k) = V8 * g(k)/g(8) + 0.137 mV, with g(k)/g(8) = (74 + k)/(90 - k), and picks the k
-   nearest 255/256 V. A reading that is not a positive number, or that no code brings within half
-   a step of the target (a die outside the trim range: reject it), exits 2 with the reason.
+   nearest 255/256 V. A reading that is not a positive number, or whose nearest code still misses
+   the target by more than half the largest step between neighbouring codes (the step from 14 to
+   15), exits 2 with the reason. Near trim 0 the steps are smaller than that, so a die just beyond
+   the reach of trim 0 is accepted with its full scale outside +/-1.5%: readings V8 = 1.2295 to
+   1.2329 V pick trim 0 with a predicted full-scale error of +1.50 to +1.78% (tools/trim.py's pick
+   and prediction run over readings of 1.225-1.236 V; no circuit simulated). Such a die's untrimmed
+   full scale is 23% or more high, beyond the slow corner's +12.4%.
 6. Program TRIM[3:0] = k in the platform's trim register or fuses; TEST_EN = 0 for normal use.
 
 For a linearity screen, step through all 256 codes in test mode and read ATEST at each. The
@@ -359,7 +382,8 @@ What it covers:
 
 What it leaves out: a receiver latch's kick-back (see the kick row), the switches' glitches on
 the DAC node (the S/H hides them from VHOLD), noise, supply and temperature within a run (one
-parameter file a corner), the bias lines' settling after power-up or a TRIM change, and two
+parameter file a corner), the bias lines' settling after power-up or a TRIM change (see
+[Timing](#timing)), and two
 transistor effects the step bench shows: after 0 -> 255 the model leaves 0.06 LSB short at
 ss_cold where the transistors settle (the node's capacitance follows the level, the model's the
 code), and at tt the transistors' level after 129 -> 255 is 0.29 mV below that after 0 -> 255
@@ -396,7 +420,8 @@ The specification asks for each feedback amplifier's stability and each self-bia
 start-up. tdac has neither: no amplifier closes a loop (the reference is a chain of current
 mirrors and a replica diode, the sample-and-hold a passive switch and capacitor), and no block
 biases itself: all bias comes from IREF through mirrors, so with IREF at 0 every current is 0 and
-with IREF at 10 uA there is one operating point. A change that adds either needs its row first.
+with IREF at 10 uA there is one operating point. How long the bias lines take to reach it after
+power-up or IREF's return is under [Timing](#timing). A change that adds either needs its row first.
 
 ## Runs behind the figures
 
@@ -405,6 +430,8 @@ with IREF at 10 uA there is one operating point. A change that adds either needs
 | [CI] | `CI=true bash .ci/run` in a fresh clone of commit 2b79715, shared/ beside it, empty HOME, 8 cores, 2026-12-23 (runs/ci.md) | build/signoff/tdac, build/signoff/tdac_array in that clone | every row of both configurations at its corners and mismatch dies (ext where the array is listed) |
 | [CI0] | the same on commit 78ba96c, 2026-12-23 (runs/ci.md) | the same | the plots dnl_inl.png, settle.png and droop.png from its sweep, settle and droop folders (doc/plots.md); its tables equal [CI]'s row by row but for the model row (0.021 LSB) and the rows [CI] added (model_steps) |
 | [R1] | `signoff sim signoff/tdac.toml fs --corner tt --samples 0 --at temp=-40,-10,27,55,85 -j 2`, 2026-12-22, on the files of commit 5b1399f (the earlier design) | build/plots/fs_temp | fs_err_pct at five temperatures and three supplies, trim 8 (ext): fs_temp.png |
+| [R2] | a one-off script on the core (not a bench), tt, ss_cold, ff_hot, 2026-12-23, on commit 879af5e's circuits (runs/powerup.md) | build/pu/run_* | the held level after a supply ramp from 0 V and after IREF's return (ext, no mismatch) |
+| [R3] | two scratch decks of tdac_ctrl on the core's loads and on 10 fF, ss_cold, 2026-12-23, on commit 879af5e's logic (runs/logic_delays.md) | build/pu/delays | the logic's delays on both edges (sch) |
 
 The bias deck (benches/bias.sp, no row) reads device names inside the array (@m.xarr...), which
 the extracted array does not have; it runs in crossings/tdac_crossings.toml, where the array is
