@@ -171,3 +171,15 @@ none of the cheaper step controls kept the figures within a few uV.
 
 After the run of 2b79715 (documents and records only since): `make` in a fresh clone of it, shared/
 beside it, empty HOME: exit 0 in 48 s (main_typ 0.0709 LSB at tt).
+
+## 2026-12-23: documents of the datasheet's trim screen, delays, power and power-up
+
+| Date | Commit | Where | Wall time | CPU | Verdict |
+|---|---|---|---|---|---|
+| 2026-12-23 | 095538b | a fresh clone, shared/ beside it, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else running | 915 s (15.3 min) | 5,439 s: 90.6 core-minutes (bash's `times`, yardstick runs included); the yardstick 29.6 s before and 29.2 s after: 111 core-minutes where it takes 36 s (110.3 by the reading before, 111.8 by the one after); memory not measured | exit 0; pytest 204 passed; tdac.toml SIGNOFF OPEN (spec 30 of 34: trim_span_low, trim_span_high, trim_step, kick listed), faults 3 of 3; tdac_array.toml SIGNOFF PASS; every figure of signoff's two tables (spec/table.md) equal, at the precision printed there, to the README's and the datasheet's, which are 2b79715's (read row by row) |
+
+The commit changed documents, records and one bench's docstring (benches/whole.py), no circuit.
+This run reads 111 on the yardstick's scale, 2b79715's 120.3 (115-126): two readings of nearly
+the same work 8% apart, so the budget's margin is not shown (signoff/pending: ci-time). `make` in
+a fresh clone of 095538b, shared/ beside it, empty HOME: exit 0 in 71 s (main_typ 0.0709 LSB,
+power 276.9 uW at tt).
