@@ -2,7 +2,7 @@
 
 The datasheet's "Timing" section cites this run as [R2]. No row and no bench: one transient a
 corner of a script that is not a bench of the project (below, as it ran; only its docstring's
-first line was reworded afterwards). 2026-12-23, on commit 879af5e's circuits, three corners side
+first two lines were reworded afterwards, to drop a tracker reference). 2026-12-23, on commit 879af5e's circuits, three corners side
 by side, one ngspice each.
 
 **Circuit.** The core (spice/tdac_core.sp) with tdac.toml's drawn array from its extraction and
