@@ -273,3 +273,9 @@ other blocks as schematics (only the array is drawn).
      - trim.py over readings; logic on the core's loads (runs/logic_delays.md); power-up, IREF's
        return (runs/powerup.md)
      - corrected; valid 10.0 us after power-up, 6.7 us after IREF returns (drawn array, one-off run)
+   * - N5
+     - tdac_array: nsdm flush with the unit rows' n-tap strips at the array's ends (nsd.5a)
+     - a one-off KLayout enclosure script on the drawn array; the kit's KLayout deck; extraction
+       compared with the parent's; ``signoff run signoff/tdac_array.toml --only drc,lvs``
+       (runs/layout.md, last section; doc/failures.md, item 57)
+     - 18 places, 0 after the fix; netlist byte-identical, so no figure moved. Met

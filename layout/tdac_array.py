@@ -291,6 +291,10 @@ def build():
                 b("m1", xs - 0.13, y0 + 0.2, xs + 0.13, yl + 0.16)
             d.sq("via", xs, yl, 0.15)
             lines.setdefault((r, bit), []).append((xs, yl))
+    # The units' n-tap strips run to the array's left and right edges, where the unit's own
+    # nsdm stops flush with the tap: nsdm 0.125 um past both ends of each strip (nsd.5a).
+    for r in range(0, n, 2):
+        b("nsdm", -0.125, r * H + H - 0.33, width + 0.125, r * H + H + 0.33)
 
     # Each row's drain lines run left to their bit's metal-3 trunk; the trunk runs down to its
     # track in the channel under the array, which runs right to the bit cell.

@@ -496,3 +496,14 @@ said), its cause, and the fix. Newest last.
     and MUXEN high and ATEST within 1 uV, and gives the reading. It now equals the other
     benches' replay through the core's pins within 2 nV at the three corners, and the bench
     takes 11-18% less CPU with its other figures bit-identical.
+
+## The drawn array's n-tap implant (layout/tdac_array.py)
+
+57. **nsdm stopped flush with the n-tap at the array's ends (nsd.5a).** The unit draws its VDD
+    tap strip and its nsdm over the same x range, its own frame, so the nine strips that the unit
+    rows share ran to the array's left and right edges with no nsdm beyond the tap: 18 places
+    where the rule asks 0.125 um. signoff's DRC passes the drawing either way, and the kit's
+    KLayout deck, run by hand with its front-end, back-end and off-grid groups on, has no rule of
+    that name and gives 0 items before and after. Fix: each strip's nsdm runs 0.125 um past both
+    ends of the array (runs/layout.md, last section). The extracted netlist is byte-identical, so
+    no figure moved.

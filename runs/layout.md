@@ -13,11 +13,12 @@ All runs on 2026-12-23, in the worktree of branch `array`, after `rm -rf build/g
 | 32f1144 + fault | the same, `--only lvs`, tests/faults/drain_to_dump.patch applied | fail as meant: pfet_01v8_lvt 25 in the layout, 24 in the schematic; c7 unmatched |
 | 66d5d75 | `--only drc,lvs` | pass, both |
 
-No DRC or LVS error was met on the new drawing: the unit's top part (MS, its VBP contact, the VDD
-tap strip and the li shield) is the old unit's, moved, and the bit cells' finger rows were drawn
-to the rules the old unit's fixes had found (poly contacts 0.24 um from p-diffusion, failures
-item 31; contacts on shared strips symmetric, item 29; a tap within 15 um, item 30; dummies with
-every terminal on VDD, item 28).
+signoff's DRC and LVS met no error on the new drawing; the drawing broke nsd.5a at the array's ends
+all the same (last section). The unit's top part (MS, its VBP contact, the VDD tap strip and the li
+shield) is the old unit's, moved, and the bit cells' finger rows were drawn to the rules the old
+unit's fixes had found (poly contacts 0.24 um from p-diffusion, failures item 31; contacts on shared
+strips symmetric, item 29; a tap within 15 um, item 30; dummies with every terminal on VDD, item
+28).
 
 ## Wiring capacitance (extraction)
 
@@ -50,3 +51,16 @@ cascodes. The old drawing (a cascode and switch pair a unit) had 167 fF of wirin
 | 66d5d75 | `signoff sim signoff/tdac.toml settle --corner ss_cold --samples 0 --out build/settle_cold` | err_lsb 0.077 (0 -> 228; 0 -> 255 0.049), trim 3; this run also ran the temp=85 point: 0.150 |
 
 The schematic array gives 0.095 LSB at the hot crossing (brief); targets 0.4 (hot) and 0.3 (ss_cold).
+
+## The n-tap strips' implant at the array's ends (nsd.5a)
+
+2026-12-24, `make layout` on the commit that draws nsdm 0.125 um past both ends of each unit-row
+tap strip, and on its parent for comparison (doc/failures.md, item 57).
+
+| Run | Parent | With the fix |
+|---|---|---|
+| one-off KLayout script (not committed): tap and diffusion under each implant, outside that implant shrunk by 0.125 um | nsdm 18 places, at x = 0 and 88.2 on the nine shared strips; psdm 0 | nsdm 0, psdm 0 |
+| the kit's KLayout deck (sky130A_mr.drc, feol, beol and offgrid on) | 0 items | 0 items |
+| `signoff extract signoff/tdac_array.toml` | | the netlist byte-identical to the parent's |
+| `signoff run signoff/tdac_array.toml --only drc,lvs` | | pass, both |
+| doc/tdac_array.png rewritten (`layout/tdac_array.py --png`) | | byte-identical |
