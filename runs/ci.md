@@ -183,3 +183,14 @@ This run reads 111 on the yardstick's scale, 2b79715's 120.3 (115-126): two read
 the same work 8% apart, so the budget's margin is not shown (signoff/pending: ci-time). `make` in
 a fresh clone of 095538b, shared/ beside it, empty HOME: exit 0 in 71 s (main_typ 0.0709 LSB,
 power 276.9 uW at tt).
+
+## 2026-12-24: the drawn array's nsdm at its ends (nsd.5a)
+
+| Date | Commit | Where | Wall time | CPU | Verdict |
+|---|---|---|---|---|---|
+| 2026-12-24 | 2be0e40 | a fresh clone, shared/ beside it, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else running | 770 s (12.8 min) by `.ci/run`, 791 s around it | 4,619 s: 77.0 core-minutes (bash's `times`, yardstick runs included); the yardstick 27.4 s before and 20.7 s after: 115 core-minutes where it takes 36 s (101 by the reading before, 134 by the one after); memory not measured | exit 0; pytest 204 passed; tdac.toml SIGNOFF OPEN (spec 30 of 34: trim_span_low, trim_span_high, trim_step, kick listed), faults 3 of 3; tdac_array.toml SIGNOFF PASS (array_dnl 0.0018 LSB at ff_hot, as the README's) |
+
+The commit adds nsdm past the ends of the array's tap strips; the extracted netlist is
+byte-identical to the parent's (runs/layout.md, last section). The yardstick's two readings lie
+32% apart in this run. `make` in a fresh clone of 2be0e40, shared/ beside it, empty HOME: exit 0
+in 59 s (main_typ 0.0709 LSB, power 276.9 uW at tt).
