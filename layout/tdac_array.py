@@ -144,9 +144,10 @@ def draw_unit(d, dummy):
     b("npc", 0.145, 12.19, 0.515, 12.56)
     b("li", 0.245, 12.21, 0.415, 12.54)
     b("m1", 0, 12.225, PX, 12.525)
-    # VDD: n-tap strip shared with the neighbouring row, li and metal-1 rail
+    # VDD: n-tap strip shared with the neighbouring row, li and metal-1 rail; the nsdm runs
+    # 0.125 um past the unit's frame, so the strip's ends at the array's edges keep nsd.5a
     b("tap", 0, H - 0.205, PX, H + 0.205)
-    b("nsdm", 0, H - 0.33, PX, H + 0.33)
+    b("nsdm", -0.125, H - 0.33, PX + 0.125, H + 0.33)
     b("li", 0, H - 0.165, PX, H + 0.165)
     for k in range(10):
         d.sq("licon", 0.29 + 0.48 * k, H, 0.17)
@@ -291,10 +292,6 @@ def build():
                 b("m1", xs - 0.13, y0 + 0.2, xs + 0.13, yl + 0.16)
             d.sq("via", xs, yl, 0.15)
             lines.setdefault((r, bit), []).append((xs, yl))
-    # The units' n-tap strips run to the array's left and right edges, where the unit's own
-    # nsdm stops flush with the tap: nsdm 0.125 um past both ends of each strip (nsd.5a).
-    for r in range(0, n, 2):
-        b("nsdm", -0.125, r * H + H - 0.33, width + 0.125, r * H + H + 0.33)
 
     # Each row's drain lines run left to their bit's metal-3 trunk; the trunk runs down to its
     # track in the channel under the array, which runs right to the bit cell.

@@ -504,6 +504,6 @@ said), its cause, and the fix. Newest last.
     rows share ran to the array's left and right edges with no nsdm beyond the tap: 18 places
     where the rule asks 0.125 um. signoff's DRC passes the drawing either way, and the kit's
     KLayout deck, run by hand with its front-end, back-end and off-grid groups on, has no rule of
-    that name and gives 0 items before and after. Fix: each strip's nsdm runs 0.125 um past both
-    ends of the array (runs/layout.md, last section). The extracted netlist is byte-identical, so
-    no figure moved.
+    that name and gives 0 items before and after. Fix: the unit's nsdm runs 0.125 um past its
+    frame on both sides, so each strip's runs 0.125 um past both ends of the array (runs/layout.md,
+    last section). The extracted netlist is byte-identical, so no figure moved.

@@ -64,3 +64,10 @@ tap strip, and on its parent for comparison (doc/failures.md, item 57).
 | `signoff extract signoff/tdac_array.toml` | | the netlist byte-identical to the parent's |
 | `signoff run signoff/tdac_array.toml --only drc,lvs` | | pass, both |
 | doc/tdac_array.png rewritten (`layout/tdac_array.py --png`) | | byte-identical |
+
+The first fix (2be0e40) drew the extension as one nsdm box a strip in the array's cell; the
+commit after it draws the unit's own nsdm 0.125 um past the unit's frame instead. The two GDS,
+merged layer by layer (nsdm, psdm, tap, diffusion, n-well), are equal; the extracted netlist is
+byte-identical to the parent's again; the enclosure script gives 0 and 0; `--only drc,lvs` passes.
+doc/tdac_array.png was rewritten by `layout/tdac_array.py --png`; 31,734 of its 504,000 pixels
+differ from 2be0e40's picture (the cause in the renderer was not looked into).
