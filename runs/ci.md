@@ -194,3 +194,11 @@ The commit adds nsdm past the ends of the array's tap strips; the extracted netl
 byte-identical to the parent's (runs/layout.md, last section). The yardstick's two readings lie
 32% apart in this run. `make` in a fresh clone of 2be0e40, shared/ beside it, empty HOME: exit 0
 in 59 s (main_typ 0.0709 LSB, power 276.9 uW at tt).
+
+| Date | Commit | Where | Wall time | CPU | Verdict |
+|---|---|---|---|---|---|
+| 2026-12-24 | e49c841 | a fresh clone, shared/ copied beside it, empty HOME, `CI=true bash .ci/run`, 8 cores, nothing else running | 951 s (15.9 min) by `.ci/run`, 983 s around it | 5,740 s: 95.7 core-minutes (bash's `times`, yardstick runs included); the yardstick 27.3 s before and 32.0 s after: 116 core-minutes where it takes 36 s (126 by the reading before, 108 by the one after); memory not measured | exit 0; pytest 204 passed; tdac.toml SIGNOFF OPEN (spec 30 of 34: trim_span_low, trim_span_high, trim_step, kick listed; figures as 2be0e40's), faults 3 of 3; tdac_array.toml SIGNOFF PASS (array_dnl 0.0018 LSB at ff_hot) |
+
+e49c841 moves the nsdm extension into the unit (merged geometry and extracted netlist unchanged)
+and brings the pending trim rows' figures to 2be0e40's CI. `make` in a fresh clone of e49c841,
+shared/ beside it, empty HOME: exit 0 in 74 s (main_typ 0.0709 LSB at tt).
